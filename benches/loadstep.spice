@@ -1,0 +1,42 @@
+* Kildo load step beside the baseline
+.include ../blocks/kildo_ldo.spice
+.include kildo_ldo_base.spice
+.include pins.spice
+.param vdd=1.8 cload=100p light=100u heavy=10m
+
+vvin vin 0 {vdd}
+
+* regulator with boosting
+xpins vin 0 vref ibias kildo_pins
+xdut vin 0 vout vref ibias vin kildo_ldo
+iload vout 0 PWL(0 {light} 10u {light} 10.1u {heavy} 30u {heavy} 30.1u {light})
+cload vout 0 {cload}
+
+* baseline
+xpins_base vin 0 vref_base ibias_base kildo_pins
+xbase vin 0 vout_base vref_base ibias_base vin kildo_ldo_base
+iload_base vout_base 0 PWL(0 {light} 10u {light} 10.1u {heavy} 30u {heavy} 30.1u {light})
+cload_base vout_base 0 {cload}
+
+* the tail current is the amplifier's tail device and the booster's sink
+.control
+save v(vout) v(vout_base) v(vref) v(vref_base) v(xdut.gate) v(xbase.gate)
+save @m.xdut.xcore.xea.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xboost.xsink.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xbase.xcore.xea.xtail.msky130_fd_pr__nfet_01v8[id] @m.xbase.xcore.xboost.xsink.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 10n 50u
+
+* name the probes for the measurement
+let dut_out = v(vout)
+let dut_gate = v(xdut.gate)
+let dut_ref = v(vref)
+let dut_tail = @m.xdut.xcore.xea.xtail.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xboost.xsink.msky130_fd_pr__nfet_01v8_lvt[id]
+let base_out = v(vout_base)
+let base_gate = v(xbase.gate)
+let base_ref = v(vref_base)
+let base_tail = @m.xbase.xcore.xea.xtail.msky130_fd_pr__nfet_01v8[id] + @m.xbase.xcore.xboost.xsink.msky130_fd_pr__nfet_01v8_lvt[id]
+let edge_first = 10e-6
+let edge_second = 30e-6
+let edge_stop = 50e-6
+.include loadstep.meas
+.endc
+.end

@@ -1,0 +1,77 @@
+* Kildo dynamic bias booster
+
+.subckt kildo_boost VIN VSS EN VSNS NB PB TAIL
+
+* bias the dip replica
+* about 85 nA from NB, narrower than the NB diode to save VIN current
+XREPBIASP REPP NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same L as XDIP, so XDIP rests at 22/4 of the replica current
+XREPP REPP REPP VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* minimum device, only holds REPP at VIN while EN is low
+XCLAMP REPP EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* filter the dip gate
+* 0.6 us with XCP at tt
+XRP REPP GP VSS sky130_fd_pr__res_high_po w=0.35 l=612
+* 1 pF, well above the XDIP gate load
+XCP GP VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* filter the dip well
+* The well of XDIP is driven with its gate, because the pfet subthreshold
+* slope alone (about 55 mV per e-fold) is too shallow for a 150 mV dip.
+* same time constant as the gate filter
+XRB VIN BP VSS sky130_fd_pr__res_high_po w=0.35 l=612
+* same 1 pF as XCP
+XCB BP VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* estimated well capacitance of XDIP
+CWELL BP VSS 20f
+
+* dip booster
+* short device, so its small gate barely loads PB; caps XDIP near 5 uA
+XLIMITP SP PB VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* rests near 0.45 uA, wide enough to stay subthreshold up to the cap
+XDIP FOLD GP SP BP sky130_fd_pr__pfet_01v8 W=22 L=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
+
+* bias the rise replica
+* 100 nA from PB
+XREPBIASN REPN PB VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same size as XRISE, so XRISE rests at 100 nA
+XREPN REPN REPN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* filter the rise gate
+* same time constant as the dip filters
+XRN REPN GN VSS sky130_fd_pr__res_high_po w=0.35 l=612
+* same 1 pF as XCP
+XCN GN VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* rise booster
+* The rise cap is set by the number of these units (about 0.45 uA each,
+* so about 2 uA in XRISE and 8 uA in TAIL).
+* unit one of four, short so their gates barely load NB
+XLIMITN1 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit two of four
+XLIMITN2 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit three of four
+XLIMITN3 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit four of four
+XLIMITN4 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matches XREPN
+XRISE RISE GN SN VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* small unity mirror, kept conducting by the rise rest current
+XFOLDP RISE RISE VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unity copy of XFOLDP
+XMIRRORP FOLD RISE VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* subtract the rest currents
+* A resistor sinks the rest currents instead of a current source. It holds
+* FOLD near 0.25 V at rest, which cuts the charge FOLD needs to turn on XSINK.
+* about 600 kohm, a threshold near 0.6 uA into FOLD
+XREST FOLD VSS VSS sky130_fd_pr__res_high_po w=0.35 l=620
+
+* fold into the tail
+* small diode, so the fold gain to XSINK is about 10
+XFOLD FOLD FOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* 25 uA with TAIL at 0.15 V; lvt for the headroom
+XSINK TAIL FOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+.ends kildo_boost

@@ -1,0 +1,6 @@
+* Kildo regulator
+.subckt kildo_ldo VIN VSS VOUT VREF IBIAS EN
+xcore VIN VSS EN VREF fb IBIAS VOUT gate VOUT tail kildo_core
+xpass VIN gate VOUT kildo_pass
+xdiv VOUT fb VSS kildo_div
+.ends kildo_ldo

@@ -1,0 +1,18 @@
+* Kildo pass device
+.subckt kildo_pass VIN GATE VOUT
+
+* estimated VIN strap to the sources
+Rsource VIN source 0.25
+* estimated drain strap to VOUT
+Rdrain drain VOUT 0.25
+
+* estimated GATE routing, returned to VIN because the block has no ground pin
+Cgate GATE VIN 20f
+
+* 64 fingers of 10 um, drains shared inside, sources at both ends
+* Size for ss_cold rather than ss_hot, because the slow device is weaker cold at this gate drive.
+* 640 um at minimum length carries 10.7 mA at ss_cold, 200 mV dropout, GATE 0.15 V
+Xpass drain GATE source VIN sky130_fd_pr__pfet_01v8 W=640 L=0.15 nf=64
++ ad=92.8 as=95.7 pd=658.56 ps=679.14
+
+.ends kildo_pass

@@ -1,0 +1,13 @@
+* Dropout measurement, output that never drops
+* The sweep ends before the output falls 2%, so no dropout may print.
+* expect-missing dropout_mv
+* expect-missing dropout_gate_v
+vvin vin 0 1.8
+bout out 0 v = min(1.2, v(vin) - 0.1)
+.control
+dc vvin 1.8 1.3 -0.002
+let drop_out = v(out)
+let drop_gate = v(out)
+.include ../../benches/dropout.meas
+.endc
+.end

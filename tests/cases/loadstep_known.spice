@@ -1,0 +1,42 @@
+* Load step measurement, known answer
+* The regulator's worst dip comes after the first edge and its worst rise after
+* the second; the baseline's are the other way round.
+* expect undershoot_mv 150
+* expect overshoot_mv 260
+* expect settle_dev_pct 0.50420
+* expect vout_pp_mv 6
+* expect dip_10ns_mv 15
+* expect dip_26ns_mv 39
+* expect dip_50ns_mv 75
+* expect gate_rise_mv 300
+* expect vref_kick_mv 10
+* expect tail_peak_ua 15
+* expect base_undershoot_mv 190
+* expect base_overshoot_mv 130
+* expect base_settle_dev_pct 0
+* expect base_dip_10ns_mv -13
+* expect base_tail_peak_ua 0.4
+vout n_out 0 PWL(0 1.2 10u 1.2 10.1u 1.05 10.5u 1.25 12u 1.19 19u 1.19 20u 1.196 21u 1.19 30u 1.19 30.1u 1.45 31u 1.12 33u 1.2 39u 1.2 40u 1.197 41u 1.2 50u 1.2)
+vgate n_gate 0 PWL(0 1.0 30u 1.0 30.2u 1.7 32u 1.4 50u 1.4)
+vref n_ref 0 PWL(0 0.6 10u 0.6 10.05u 0.59 10.2u 0.6 30u 0.6 30.05u 0.604 30.2u 0.6 50u 0.6)
+vtail n_tail 0 PWL(0 0.4 10u 0.4 10.02u 15 10.5u 0.4 50u 0.4)
+vout_base n_out_base 0 PWL(0 1.2 10u 1.2 10.1u 1.33 11u 1.17 12u 1.19 30u 1.19 30.1u 1.0 31u 1.25 33u 1.2 50u 1.2)
+vgate_base n_gate_base 0 1.0
+vref_base n_ref_base 0 0.6
+vtail_base n_tail_base 0 0.4
+.control
+tran 10n 50u
+let dut_out = v(n_out)
+let dut_gate = v(n_gate)
+let dut_ref = v(n_ref)
+let dut_tail = 1e-6 * v(n_tail)
+let base_out = v(n_out_base)
+let base_gate = v(n_gate_base)
+let base_ref = v(n_ref_base)
+let base_tail = 1e-6 * v(n_tail_base)
+let edge_first = 10e-6
+let edge_second = 30e-6
+let edge_stop = 50e-6
+.include ../../benches/loadstep.meas
+.endc
+.end
