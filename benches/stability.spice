@@ -2,7 +2,7 @@
 .include kildo_ldo_tail.spice
 .include pins.spice
 .param vdd=1.8 iload=100u cload=100p
-.param rise_cap=8u dip_cap=25u
+.param rise_cap=24u dip_cap=25u
 .csparam load_now = {iload}
 .csparam cload_now = {cload}
 .csparam rise_cap_now = {rise_cap}

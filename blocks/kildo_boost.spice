@@ -45,16 +45,17 @@ XRN REPN GN VSS sky130_fd_pr__res_high_po w=0.35 l=612
 XCN GN VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * rise booster
-* The rise cap is set by the number of these units (about 0.45 uA each,
-* so about 2 uA in XRISE and 8 uA in TAIL).
-* unit one of four, short so their gates barely load NB
+* The rise cap is set by the number of limit units, short so that their gates
+* barely load NB. Eight units (about 0.45 uA each) put about 22 uA into TAIL at
+* tt, which the Miller zero keeps stable at 100 uA of load.
 XLIMITN1 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* unit two of four
 XLIMITN2 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* unit three of four
 XLIMITN3 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* unit four of four
 XLIMITN4 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLIMITN5 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLIMITN6 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLIMITN7 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLIMITN8 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matches XREPN
 XRISE RISE GN SN VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * small unity mirror, kept conducting by the rise rest current
