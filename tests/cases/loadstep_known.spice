@@ -8,6 +8,7 @@
 * expect dip_10ns_mv 15
 * expect dip_26ns_mv 39
 * expect dip_50ns_mv 75
+* expect gate_swing_mv 400
 * expect gate_rise_mv 300
 * expect vref_kick_mv 10
 * expect tail_peak_ua 15
@@ -17,7 +18,7 @@
 * expect base_dip_10ns_mv -13
 * expect base_tail_peak_ua 0.4
 vout n_out 0 PWL(0 1.2 10u 1.2 10.1u 1.05 10.5u 1.25 12u 1.19 19u 1.19 20u 1.196 21u 1.19 30u 1.19 30.1u 1.45 31u 1.12 33u 1.2 39u 1.2 40u 1.197 41u 1.2 50u 1.2)
-vgate n_gate 0 PWL(0 1.0 30u 1.0 30.2u 1.7 32u 1.4 50u 1.4)
+vgate n_gate 0 PWL(0 1.18 10u 1.18 10.2u 0.75 11u 0.78 30u 0.78 30.2u 1.48 32u 1.18 50u 1.18)
 vref n_ref 0 PWL(0 0.6 10u 0.6 10.05u 0.59 10.2u 0.6 30u 0.6 30.05u 0.604 30.2u 0.6 50u 0.6)
 vtail n_tail 0 PWL(0 0.4 10u 0.4 10.02u 15 10.5u 0.4 50u 0.4)
 vout_base n_out_base 0 PWL(0 1.2 10u 1.2 10.1u 1.33 11u 1.17 12u 1.19 30u 1.19 30.1u 1.0 31u 1.25 33u 1.2 50u 1.2)
