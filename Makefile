@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # load step at tt, regulator and baseline
 sim:
 	signoff sim signoff/kildo.toml loadstep --corner tt --samples 0
+	@grep -E '^[a-z0-9_]+_(mv|pct|ua) = ' build/signoff/kildo.sim.loadstep/spec/loadstep/tt/run.log
 
 test: unit signoff
 	@echo "== signoff/pending"
@@ -18,6 +19,7 @@ unit:
 # each configuration whole; OPEN passes only because everything open is listed
 signoff: | build
 	@set -e; for config in $(CONFIGS); do \
+	  status=; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || status=$$?; \
 	  tail -n 60 build/signoff-$$(basename $$config .toml).log; \
