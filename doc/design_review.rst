@@ -122,7 +122,9 @@ estimated wire loads, worst over the five corners unless a corner is named.
      - pm_boost forced the dip booster's cap only at 10 mA, though the dip
        booster also fires at 100 uA after the falling load edge.
      - stability at 100 uA
-     - pm_boost forces both caps at 100 uA
+     - pm_boost forces both caps at 100 uA. The case held: with 4 pF and no
+       series resistor the dip cap forced at 100 uA left 16 deg at tt; the
+       fix is that of 17.
      - stability at 100 uA, 100 pF: the lower of the two forced cases is
        pm_boost, 47.2 deg at ff_hot
    * - 17
