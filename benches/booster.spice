@@ -5,7 +5,8 @@
 vvin vin 0 {vdd}
 xpins vin 0 vref_unused ibias kildo_pins
 
-* pair held off, so TAIL's source carries the tail and booster currents alone
+* pair held off, so TAIL's source carries the tail and booster currents alone;
+* 0.226 V is the amplifier's resting tail voltage at ss_cold
 vpair pair_off 0 0
 vtail tail 0 {tail_v}
 voutput vout 0 1.2

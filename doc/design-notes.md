@@ -1,9 +1,11 @@
 # Kildo design notes
 
 Each entry is a failure met while the first cut was designed, with its cause
-and the fix now in the netlist. Figures are from ngspice runs on the blocks'
-own short benches at the corner named, or from `signoff sim` and `signoff run`
-on `signoff/kildo.toml` where a bench of the project is named.
+and the fix now in the netlist. The figures of the block sections come from
+ngspice runs of each block's own short bench at the corner named; those benches
+were kept outside the repository, so their figures cannot be rerun from it.
+The figures of the whole regulator come from `signoff sim signoff/kildo.toml
+loadstep --corner tt` and the forced-tail stability cases, at the commit named.
 
 ## Bias and error amplifier
 
@@ -65,17 +67,18 @@ capacitance.
 
 **Overshoot at tt was 310 mV.** With a 4 pF Miller capacitor and the rise
 booster capped at 8 uA the gate could not follow the falling load edge
-(`signoff sim signoff/kildo.toml loadstep --corner tt`). Doubling the rise cap
+(commit 4ff4b39). Doubling the rise cap
 to about 22 uA brought the overshoot to 255 mV, but the phase margin with the
 tail forced to 24 uA at 100 uA and 100 pF fell to 16 degrees. The Miller
 capacitor is now 7.7 pF with 3.5 kOhm in series, whose zero near 6 MHz holds
 55 degrees in that case at tt; the overshoot is 227 mV and the undershoot
-245 mV.
+245 mV (commit 830ac94).
 
 **The reference pin kicked by 34 mV.** When the boosted tail pulls the tail
 node down, the pair's gate capacitance drags REF (1 pF at the pin) further than
 FB (2.3 pF of divider capacitors), which reads as a false error. A 1.5 pF
-capacitor on REF inside the core balances the two and halves the kick.
+capacitor on REF inside the core balances the two and halves the kick
+(16 mV at tt, commit 830ac94).
 
 ## Benches
 
