@@ -2,19 +2,37 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff lock clean
+CROSSING_CONFIG := signoff/crossings/kildo_crossings.toml
+CROSSING_CORNERS := x_ss_cold x_ff_hot_1v6 x_ss_hot_lowrc x_ff_cold_highrc
+CROSSING_BENCHES := dc dropout iq stability startup booster enable loadstep
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: sim test unit layout signoff lock clean crossings
 
 # load step at tt, regulator and baseline
 sim:
 	signoff sim signoff/kildo.toml loadstep --corner tt --samples 0
 	@grep -E '^[a-z0-9_]+_(mv|pct|ua) = ' build/signoff/kildo.sim.loadstep/spec/loadstep/tt/run.log
 
-test: unit signoff
+test: unit layout signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 unit:
 	tclsh tests/run_tests.tcl
+
+# control core from the kit's device generators
+layout: build/gds/kildo_core.gds
+
+build/gds/kildo_core.gds: $(wildcard layout/*.tcl) | build
+	rm -rf build/layout $@
+	mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/kildo_core.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q '^Error' build/layout/magic.log || [ ! -s build/layout/kildo_core.gds ]; then \
+	  cat build/layout/magic.log; echo "layout: the Magic script failed"; exit 1; fi
+	@grep '^drc kildo_core' build/layout/magic.log
+	mv build/layout/kildo_core.gds $@
 
 # each configuration whole; OPEN passes only because everything open is listed
 signoff: | build
@@ -30,6 +48,18 @@ signoff: | build
 	  esac; \
 	  if [ -n "$$status" ]; then echo "$$config: exit $$status"; exit 1; fi; \
 	done
+
+# every short bench once at each crossing of the ranges, outside CI
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+	@cat $^ > build/crossings/all.log
+	@grep -h '^row' $^ | sort
+
+build/crossings/%.log: | build
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  echo "== signoff sim $(CROSSING_CONFIG) $* --corner $$corner"; \
+	  signoff sim $(CROSSING_CONFIG) $* --corner $$corner --samples 0 2>&1 | sed "s/^row /row $$corner /"; \
+	done > $@
 
 build:
 	mkdir -p build

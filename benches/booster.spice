@@ -29,7 +29,7 @@ xcore vin 0 vin pair_off pair_off ibias vsns gate vout tail kildo_core
 
 .control
 save i(vtail)
-tran 10n 105u
+tran 10n 105u 0 1n
 let boost_tail = -i(vtail)
 set boost_steps = ( up30 dn30 up100 dn100 up150 dn150 up200 dn200 up250 dn250 )
 let boost_first = 5e-6

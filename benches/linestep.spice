@@ -12,7 +12,7 @@ cload vout 0 {cload}
 
 .control
 save v(vout)
-tran 10n 50u
+tran 10n 50u 0 1n
 let edge_signal = v(vout)
 let edge_first = 10e-6
 let edge_second = 30e-6

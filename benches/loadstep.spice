@@ -18,22 +18,24 @@ xbase vin 0 vout_base vref_base ibias_base vin kildo_ldo_base
 iload_base vout_base 0 PWL(0 {light} 10u {light} 10.1u {heavy} 30u {heavy} 30.1u {light})
 cload_base vout_base 0 {cload}
 
-* the tail current is the amplifier's tail device and the booster's sink
+* The tail current is a device current that the extracted core does not name,
+* so the fold nodes that drive the two booster sinks are probed instead.
 .control
 save v(vout) v(vout_base) v(vref) v(vref_base) v(xdut.gate) v(xbase.gate)
-save @m.xdut.xcore.xea.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xboost.xsink.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xbase.xcore.xea.xtail.msky130_fd_pr__nfet_01v8[id] @m.xbase.xcore.xboost.xsink.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 10n 50u
+save v(xdut.xcore.xboost.fold) v(xdut.xcore.xboost.foldr) v(xbase.xcore.xboost.fold) v(xbase.xcore.xboost.foldr)
+tran 10n 50u 0 1n
 
 * name the probes for the measurement
 let dut_out = v(vout)
 let dut_gate = v(xdut.gate)
 let dut_ref = v(vref)
-let dut_tail = @m.xdut.xcore.xea.xtail.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xboost.xsink.msky130_fd_pr__nfet_01v8_lvt[id]
+let dut_fold = v(xdut.xcore.xboost.fold)
+let dut_foldr = v(xdut.xcore.xboost.foldr)
 let base_out = v(vout_base)
 let base_gate = v(xbase.gate)
 let base_ref = v(vref_base)
-let base_tail = @m.xbase.xcore.xea.xtail.msky130_fd_pr__nfet_01v8[id] + @m.xbase.xcore.xboost.xsink.msky130_fd_pr__nfet_01v8_lvt[id]
+let base_fold = v(xbase.xcore.xboost.fold)
+let base_foldr = v(xbase.xcore.xboost.foldr)
 let edge_first = 10e-6
 let edge_second = 30e-6
 let edge_stop = 50e-6

@@ -2,7 +2,7 @@
 .include kildo_ldo_tail.spice
 .include pins.spice
 .param vdd=1.8 iload=100u cload=100p
-.param rise_cap=27u dip_cap=25u
+.param rise_cap=23.5u dip_cap=34u
 .csparam load_now = {iload}
 .csparam cload_now = {cload}
 .csparam rise_cap_now = {rise_cap}
@@ -19,7 +19,7 @@ vinj fbamp fbdiv dc 0 ac 0
 iinj 0 fbdiv dc 0 ac 0
 
 * extra tail current standing in for a booster at its cap: the largest cap that
-* the booster bench shows over the corners, 26.4 uA rising and 23.8 uA falling
+* the booster bench shows over the corners, 23.0 uA rising and 33.5 uA falling
 iforce tail 0 0
 
 .control

@@ -27,16 +27,17 @@ XCB BP VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 CWELL BP VSS 20f
 
 * dip booster
-* short device, so its small gate barely loads PB; caps XDIP near 5 uA
-XLIMITP SP PB VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* short device, so its small gate barely loads PB
+* 5.5 um caps the dip tail near 34 uA at ss_hot, where pm_boost keeps about 40 degrees
+XLIMITP SP PB VIN VIN sky130_fd_pr__pfet_01v8 W=5.5 L=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
 * rests near 0.45 uA, wide enough to stay subthreshold up to the cap
 XDIP FOLD GP SP BP sky130_fd_pr__pfet_01v8 W=22 L=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * bias the rise replica
 * 100 nA from PB
 XREPBIASN REPN PB VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same size as XRISE, so XRISE rests at 100 nA
-XREPN REPN REPN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* a third of XRISE, so XRISE rests at 0.3 uA; 1 um long for matching
+XREPN REPN REPN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * filter the rise gate
 * same time constant as the dip filters
@@ -46,33 +47,51 @@ XCN GN VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * rise booster
 * The rise cap is set by the number of limit units, short so that their gates
-* barely load NB. Eight units (about 0.45 uA each) put about 22 uA into TAIL at
-* tt, which the Miller zero keeps stable at 100 uA of load.
+* barely load NB. Six units (about 0.45 uA each) put about 23 uA into TAIL,
+* which the Miller zero keeps stable at 100 uA of load.
 XLIMITN1 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITN2 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITN3 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITN4 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITN5 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITN6 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLIMITN7 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLIMITN8 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* matches XREPN
-XRISE RISE GN SN VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* small unity mirror, kept conducting by the rise rest current
-XFOLDP RISE RISE VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* three XREPN units wide; 0.3 uA of rest puts the device nearer its turn-on
+XRISE RISE GN SN VSS sky130_fd_pr__nfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* unity mirror, 6 um2 per device for matching, kept conducting by the rise rest current
+XFOLDP RISE RISE VIN VIN sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * unity copy of XFOLDP
-XMIRRORP FOLD RISE VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIRRORP FOLDR RISE VIN VIN sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* subtract the rest currents
-* A resistor sinks the rest currents instead of a current source. It holds
-* FOLD near 0.25 V at rest, which cuts the charge FOLD needs to turn on XSINK.
-* about 600 kohm, a threshold near 0.6 uA into FOLD
-XREST FOLD VSS VSS sky130_fd_pr__res_high_po w=0.35 l=620
+* subtract the dip rest current
+* A resistor sinks the rest current instead of a current source. It holds
+* FOLD near 0.3 V at rest, which cuts the charge FOLD needs to turn on XSINK.
+* about 700 kohm, a threshold near 0.5 uA into FOLD
+XREST FOLD VSS VSS sky130_fd_pr__res_high_po w=0.35 l=700
 
-* fold into the tail
-* small diode, so the fold gain to XSINK is about 10
+* fold the dip current into the tail
+* small diode, so the fold gain to XSINK is about 10 and FOLD stays light
 XFOLD FOLD FOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * 25 uA with TAIL at 0.15 V; lvt for the headroom
 XSINK TAIL FOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* fold the rise current into the tail
+* The rise booster has a fold node of its own. On a shared node the dip
+* device's rest current dropped out at the start of every rise, and the rise
+* rest current at the start of every dip, so each side first had to recharge it.
+* about 800 kohm takes the 0.3 uA rise rest current, so FOLDR rests below XSINKR's threshold
+XRESTR FOLDR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800
+* 1.2 um2 per device, because this mirror's offset moves the overshoot most
+XFOLDR FOLDR FOLDR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* ten times XFOLDR
+XSINKR TAIL FOLDR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* estimated wiring, until the core is drawn
+cfold_wire FOLD VSS 15f
+cfoldr_wire FOLDR VSS 15f
+crise_wire RISE VSS 10f
+cgp_wire GP VSS 10f
+cgn_wire GN VSS 10f
+csp_wire SP VSS 5f
+csn_wire SN VSS 5f
 
 .ends kildo_boost

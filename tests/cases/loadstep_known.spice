@@ -11,30 +11,36 @@
 * expect gate_swing_mv 400
 * expect gate_rise_mv 300
 * expect vref_kick_mv 10
-* expect tail_peak_ua 15
+* expect fold_peak_mv 450
+* expect foldr_peak_mv 520
 * expect base_undershoot_mv 190
 * expect base_overshoot_mv 130
 * expect base_settle_dev_pct 0
 * expect base_dip_10ns_mv -13
-* expect base_tail_peak_ua 0.4
+* expect base_fold_peak_mv 300
+* expect base_foldr_peak_mv 250
 vout n_out 0 PWL(0 1.2 10u 1.2 10.1u 1.05 10.5u 1.25 12u 1.19 19u 1.19 20u 1.196 21u 1.19 30u 1.19 30.1u 1.45 31u 1.12 33u 1.2 39u 1.2 40u 1.197 41u 1.2 50u 1.2)
 vgate n_gate 0 PWL(0 1.18 10u 1.18 10.2u 0.75 11u 0.78 30u 0.78 30.2u 1.48 32u 1.18 50u 1.18)
 vref n_ref 0 PWL(0 0.6 10u 0.6 10.05u 0.59 10.2u 0.6 30u 0.6 30.05u 0.604 30.2u 0.6 50u 0.6)
-vtail n_tail 0 PWL(0 0.4 10u 0.4 10.02u 15 10.5u 0.4 50u 0.4)
+vfold n_fold 0 PWL(0 0.3 10u 0.3 10.02u 0.45 10.5u 0.3 50u 0.3)
+vfoldr n_foldr 0 PWL(0 0.25 30u 0.25 30.05u 0.52 30.5u 0.25 50u 0.25)
 vout_base n_out_base 0 PWL(0 1.2 10u 1.2 10.1u 1.33 11u 1.17 12u 1.19 30u 1.19 30.1u 1.0 31u 1.25 33u 1.2 50u 1.2)
 vgate_base n_gate_base 0 1.0
 vref_base n_ref_base 0 0.6
-vtail_base n_tail_base 0 0.4
+vfold_base n_fold_base 0 0.3
+vfoldr_base n_foldr_base 0 0.25
 .control
 tran 10n 50u
 let dut_out = v(n_out)
 let dut_gate = v(n_gate)
 let dut_ref = v(n_ref)
-let dut_tail = 1e-6 * v(n_tail)
+let dut_fold = v(n_fold)
+let dut_foldr = v(n_foldr)
 let base_out = v(n_out_base)
 let base_gate = v(n_gate_base)
 let base_ref = v(n_ref_base)
-let base_tail = 1e-6 * v(n_tail_base)
+let base_fold = v(n_fold_base)
+let base_foldr = v(n_foldr_base)
 let edge_first = 10e-6
 let edge_second = 30e-6
 let edge_stop = 50e-6

@@ -10,11 +10,13 @@ vflat n_flat 0 0.6
 tran 10n 50u
 let dut_gate = v(n_flat)
 let dut_ref = v(n_flat)
-let dut_tail = v(n_flat)
+let dut_fold = v(n_flat)
+let dut_foldr = v(n_flat)
 let base_out = v(n_out_base)
 let base_gate = v(n_flat)
 let base_ref = v(n_flat)
-let base_tail = v(n_flat)
+let base_fold = v(n_flat)
+let base_foldr = v(n_flat)
 let edge_first = 10e-6
 let edge_second = 30e-6
 let edge_stop = 50e-6

@@ -10,11 +10,13 @@ tran 10n 45u
 let dut_out = v(n_out)
 let dut_gate = v(n_out)
 let dut_ref = v(n_out)
-let dut_tail = v(n_out)
+let dut_fold = v(n_out)
+let dut_foldr = v(n_out)
 let base_out = v(n_out)
 let base_gate = v(n_out)
 let base_ref = v(n_out)
-let base_tail = v(n_out)
+let base_fold = v(n_out)
+let base_foldr = v(n_out)
 let edge_first = 10e-6
 let edge_second = 30e-6
 let edge_stop = 50e-6

@@ -80,6 +80,59 @@ FB (2.3 pF of divider capacitors), which reads as a false error. A 1.5 pF
 capacitor on REF inside the core balances the two and halves the kick
 (16 mV at tt, commit 830ac94).
 
+## Margin and mismatch
+
+These figures come from `signoff sim signoff/kildo.toml loadstep` and
+`booster` at the corner named, on the schematic with the estimated wire loads,
+with `--samples 10` where a sigma is given. Each attempt is the design of the
+commit that first holds this section (PART_A_COMMIT) with only the changes
+listed; the last is that design itself.
+
+**The load step read the dip 3 mV low.** With a 10 ns print step the solver
+stepped over most of the 35 ns dip. A 1 ns maximum step in the loadstep,
+linestep, booster and enable benches takes the ss_hot undershoot from
+284.8 mV to 287.5 mV, at six times the run time (25 s at ss_hot).
+
+**Wire loads cost 8 mV of undershoot.** The core's fast nodes now carry
+estimated capacitance (GATE 15 fF, TAIL 30 fF, the Miller bottom plates
+130 fF, the pair's drains 20 fF each, the fold and mirror nodes 10 to 15 fF).
+With them and the 1 ns step the first cut gave 295.3 mV of undershoot at
+ss_hot and 273.5 mV of overshoot at ff_hot. Ten mismatch samples at ff_hot
+gave an overshoot of 268.7 mV mean and 16.7 mV sigma, so mean plus 3 sigma
+was 319 mV.
+
+**The overshoot spread came from the rise path's small devices.** A 10 mV
+offset in series with one gate at a time, at ff_hot, moved the overshoot by
++16 mV (XMIRRORP), -15 mV (XFOLDP), +13 mV (XREPN), -12 mV (XRISE), +9 mV
+(XFOLD) and -10 mV (XSINK). The input pair moved it by 0.3 mV per mV of
+offset, which its 80 um2 devices make negligible. Each of the first six was
+under 3 um2.
+
+The three attempts on onset and matching:
+
+| Attempt | Change | Undershoot, ss_hot | Overshoot, ff_hot, mean / sigma / mean + 3 sigma | Result |
+|---|---|---|---|---|
+| first cut | | 295.3 mV | 268.7 / 16.7 / 319 mV | |
+| 1 | XREPN and XRISE 5/1, the rise mirror 6/1, XFOLD 1.2/1 with XSINK 12/1 | 304.4 mV | 295.9 / 9.0 / 323 mV | sigma halved, but the larger gates slowed both boosters |
+| 2 | as 1, with XRISE three replica units wide (0.3 uA of rest) | 289.5 mV | 220.5 / 5.9 / 238 mV | the extra rest current on the shared fold node doubled the resting tail at ss_hot (0.99 uA) and the quiet peaks reached 1.5 uA |
+| 3 | as 2, with a fold node, resistor, diode and sink of the rise booster's own; XLIMITP 5.5 um; Rz 2.5 kOhm; XREST 700 um | 284.5 mV | 242.8 / 11.0 / 276 mV | kept |
+
+The shared fold node was the main cause of the slow onset. At the start of
+every rise the dip device's rest current left the node, and at the start of
+every dip the rise rest current did, so each booster first had to recharge
+it. With separate fold nodes each side keeps its own rest point. The dip
+side still reaches only 2 to 3 uA 20 ns into a 150 mV fall at ss_hot. A
+wider XLIMITP speeds it, but also raises the dip booster's cap, and the phase
+margin with the tail forced to that cap falls fast at ss_cold and 10 mA
+(62 deg at 30 uA, 43 deg at 33 uA, 31 deg at 36 uA). A 2.5 kOhm Rz instead of
+3.6 kOhm lets Cc carry the gate sooner (5 mV less undershoot) and costs about
+20 mV of overshoot, which the new rise path can spare.
+
+The undershoot stays above the 270 mV target at ss_hot (284.5 mV, and
+289.6 mV mean plus 3 sigma with ten samples) after three attempts; every
+other corner is within it. The next step would be gain ahead of the boost
+devices' gates, which changes the architecture.
+
 ## Benches
 
 **A measure window past the end of the run read zero.** ngspice clips a `meas`
