@@ -8,7 +8,7 @@ CROSSING_BENCHES := dc dropout iq stability startup booster enable loadstep
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit layout signoff lock clean crossings
+.PHONY: sim test unit layout plot signoff lock clean crossings
 
 # load step at tt, regulator and baseline
 sim:
@@ -33,6 +33,11 @@ build/gds/kildo_core.gds: $(wildcard layout/*.tcl) | build
 	  cat build/layout/magic.log; echo "layout: the Magic script failed"; exit 1; fi
 	@grep '^drc kildo_core' build/layout/magic.log
 	mv build/layout/kildo_core.gds $@
+
+# the layout plot that the README shows, rendered by KLayout's Python module
+PYTHON_EXE ?= python3
+plot: build/gds/kildo_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/kildo_core_layout.png
 
 # each configuration whole; OPEN passes only because everything open is listed
 signoff: | build

@@ -15,15 +15,21 @@ xdut vin 0 vout vref ibias en kildo_ldo
 rload vout 0 {1.2 / iload}
 cload vout 0 {cload}
 
+* Breakpoints every 1 ns for the 500 ns from EN's edge hold the solver to a
+* 1 ns step while the gate and the tail first move; the rest steps at 10 ns.
+vclock1 clock1 0 PULSE(0 1m 20u 1n 1n 1n 4n 125)
+rclock1 clock1 0 1meg
+
 * The tail current is a device current that the extracted core does not name,
-* so the fold nodes that drive the two booster sinks are probed instead.
+* so the fold nodes that drive the two booster sinks are probed instead, by the
+* names that the extraction gives them (block instance, underscore, net).
 .control
-save v(vout) v(ibias) v(xdut.xcore.xboost.fold) v(xdut.xcore.xboost.foldr)
-tran 10n 100u 0 1n
+save v(vout) v(ibias) v(xdut.xcore.xboost_fold) v(xdut.xcore.xboost_foldr)
+tran 10n 100u
 let enable_out = v(vout)
 let enable_pin = v(ibias)
-let enable_fold = v(xdut.xcore.xboost.fold)
-let enable_foldr = v(xdut.xcore.xboost.foldr)
+let enable_fold = v(xdut.xcore.xboost_fold)
+let enable_foldr = v(xdut.xcore.xboost_foldr)
 let enable_rise = 20e-6
 let enable_stop = 100e-6
 .include enable.meas

@@ -10,9 +10,16 @@ xdut vin 0 vout vref ibias vin kildo_ldo
 iload vout 0 {iload}
 cload vout 0 {cload}
 
+* Breakpoints every 1 ns for the 500 ns from each edge hold the solver to a
+* 1 ns step where the dip and the overshoot form; the rest steps at 10 ns.
+vclock1 clock1 0 PULSE(0 1m 10u 1n 1n 1n 4n 125)
+rclock1 clock1 0 1meg
+vclock2 clock2 0 PULSE(0 1m 30u 1n 1n 1n 4n 125)
+rclock2 clock2 0 1meg
+
 .control
 save v(vout)
-tran 10n 50u 0 1n
+tran 10n 50u
 let edge_signal = v(vout)
 let edge_first = 10e-6
 let edge_second = 30e-6

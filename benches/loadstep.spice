@@ -18,24 +18,32 @@ xbase vin 0 vout_base vref_base ibias_base vin kildo_ldo_base
 iload_base vout_base 0 PWL(0 {light} 10u {light} 10.1u {heavy} 30u {heavy} 30.1u {light})
 cload_base vout_base 0 {cload}
 
+* Breakpoints every 1 ns for the 500 ns from each edge hold the solver to a
+* 1 ns step where the dip and the overshoot form; the rest steps at 10 ns.
+vclock1 clock1 0 PULSE(0 1m 10u 1n 1n 1n 4n 125)
+rclock1 clock1 0 1meg
+vclock2 clock2 0 PULSE(0 1m 30u 1n 1n 1n 4n 125)
+rclock2 clock2 0 1meg
+
 * The tail current is a device current that the extracted core does not name,
-* so the fold nodes that drive the two booster sinks are probed instead.
+* so the fold nodes that drive the two booster sinks are probed instead, by the
+* names that the extraction gives them (block instance, underscore, net).
 .control
 save v(vout) v(vout_base) v(vref) v(vref_base) v(xdut.gate) v(xbase.gate)
-save v(xdut.xcore.xboost.fold) v(xdut.xcore.xboost.foldr) v(xbase.xcore.xboost.fold) v(xbase.xcore.xboost.foldr)
-tran 10n 50u 0 1n
+save v(xdut.xcore.xboost_fold) v(xdut.xcore.xboost_foldr) v(xbase.xcore.xboost_fold) v(xbase.xcore.xboost_foldr)
+tran 10n 50u
 
 * name the probes for the measurement
 let dut_out = v(vout)
 let dut_gate = v(xdut.gate)
 let dut_ref = v(vref)
-let dut_fold = v(xdut.xcore.xboost.fold)
-let dut_foldr = v(xdut.xcore.xboost.foldr)
+let dut_fold = v(xdut.xcore.xboost_fold)
+let dut_foldr = v(xdut.xcore.xboost_foldr)
 let base_out = v(vout_base)
 let base_gate = v(xbase.gate)
 let base_ref = v(vref_base)
-let base_fold = v(xbase.xcore.xboost.fold)
-let base_foldr = v(xbase.xcore.xboost.foldr)
+let base_fold = v(xbase.xcore.xboost_fold)
+let base_foldr = v(xbase.xcore.xboost_foldr)
 let edge_first = 10e-6
 let edge_second = 30e-6
 let edge_stop = 50e-6

@@ -23,13 +23,11 @@ XCP GP VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRB VIN BP VSS sky130_fd_pr__res_high_po w=0.35 l=612
 * same 1 pF as XCP
 XCB BP VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* estimated well capacitance of XDIP
-CWELL BP VSS 20f
 
 * dip booster
 * short device, so its small gate barely loads PB
-* 5.5 um caps the dip tail near 34 uA at ss_hot, where pm_boost keeps about 40 degrees
-XLIMITP SP PB VIN VIN sky130_fd_pr__pfet_01v8 W=5.5 L=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* three 2.75 um fingers cap the dip tail at 49 to 60 uA, which pm_boost still holds at 10 mA
+XLIMITP SP PB VIN VIN sky130_fd_pr__pfet_01v8 W=8.25 L=0.5 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
 * rests near 0.45 uA, wide enough to stay subthreshold up to the cap
 XDIP FOLD GP SP BP sky130_fd_pr__pfet_01v8 W=22 L=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
@@ -47,14 +45,17 @@ XCN GN VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * rise booster
 * The rise cap is set by the number of limit units, short so that their gates
-* barely load NB. Six units (about 0.45 uA each) put about 23 uA into TAIL,
-* which the Miller zero keeps stable at 100 uA of load.
+* barely load NB. Eight units put 24 to 26 uA into TAIL on the extracted core,
+* which the Miller zero keeps stable at 100 uA of load; six left the overshoot
+* at 262 mV at ss_hot.
 XLIMITN1 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITN2 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITN3 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITN4 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITN5 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLIMITN6 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLIMITN7 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLIMITN8 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * three XREPN units wide; 0.3 uA of rest puts the device nearer its turn-on
 XRISE RISE GN SN VSS sky130_fd_pr__nfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * unity mirror, 6 um2 per device for matching, kept conducting by the rise rest current
@@ -84,14 +85,5 @@ XRESTR FOLDR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800
 XFOLDR FOLDR FOLDR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * ten times XFOLDR
 XSINKR TAIL FOLDR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* estimated wiring, until the core is drawn
-cfold_wire FOLD VSS 15f
-cfoldr_wire FOLDR VSS 15f
-crise_wire RISE VSS 10f
-cgp_wire GP VSS 10f
-cgn_wire GN VSS 10f
-csp_wire SP VSS 5f
-csn_wire SN VSS 5f
 
 .ends kildo_boost

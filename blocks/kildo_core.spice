@@ -22,10 +22,4 @@ xrz miller VOUT VSS sky130_fd_pr__res_high_po w=1.41 l=10
 * REF capacitor, 1.5 pF: with the pin's own 1 pF it matches FB's divider capacitance,
 * so the pair's gate charge kicks REF and FB alike when the tail moves
 xcref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-
-* estimated wiring, until the core is drawn
-* The Miller bottom plates see about 0.034 fF/um2 to the substrate over 3,860 um2.
-cgate_wire GATE VSS 15f
-ctail_wire TAIL VSS 30f
-cmiller_wire miller VSS 130f
 .ends kildo_core

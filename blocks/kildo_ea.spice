@@ -27,9 +27,4 @@ XPULLDOWN GATE NDIODE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd
 * Pull GATE to VIN while EN is low, 0.5 um length to cut leakage when open
 XDISABLE GATE EN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wiring, until the core is drawn
-cdref_wire DREF VSS 20f
-cdfb_wire DFB VSS 20f
-cndiode_wire NDIODE VSS 10f
-
 .ends kildo_ea

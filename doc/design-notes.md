@@ -85,7 +85,7 @@ capacitor on REF inside the core balances the two and halves the kick
 These figures come from `signoff sim signoff/kildo.toml loadstep` and
 `booster` at the corner named, on the schematic with the estimated wire loads,
 with `--samples 10` where a sigma is given. Each attempt is the design of the
-commit that first holds this section (PART_A_COMMIT) with only the changes
+commit that first holds this section (3762fff) with only the changes
 listed; the last is that design itself.
 
 **The load step read the dip 3 mV low.** With a 10 ns print step the solver
