@@ -2,7 +2,7 @@
 .include kildo_ldo_tail.spice
 .include pins.spice
 .param vdd=1.8 iload=100u cload=100p
-.param rise_cap=26u dip_cap=62u
+.param rise_cap=26u dip_cap=42u
 .csparam load_now = {iload}
 .csparam cload_now = {cload}
 .csparam rise_cap_now = {rise_cap}
@@ -20,7 +20,7 @@ iinj 0 fbdiv dc 0 ac 0
 
 * extra tail current standing in for a booster at its cap: the largest cap that
 * the booster bench shows over the corners on the extracted core, 25.6 uA rising
-* and 59.9 uA falling, rounded up
+* and 39.7 uA falling, rounded up
 iforce tail 0 0
 
 .control

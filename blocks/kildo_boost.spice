@@ -26,8 +26,9 @@ XCB BP VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * dip booster
 * short device, so its small gate barely loads PB
-* three 2.75 um fingers cap the dip tail at 49 to 60 uA, which pm_boost still holds at 10 mA
-XLIMITP SP PB VIN VIN sky130_fd_pr__pfet_01v8 W=8.25 L=0.5 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
+* two 2.75 um fingers cap the dip tail near 40 uA; a third took it to 64 uA at
+* ff, 0 C, VIN 1.95 V, where pm_boost with that forced at 10 mA fell to 16 degrees
+XLIMITP SP PB VIN VIN sky130_fd_pr__pfet_01v8 W=5.5 L=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
 * rests near 0.45 uA, wide enough to stay subthreshold up to the cap
 XDIP FOLD GP SP BP sky130_fd_pr__pfet_01v8 W=22 L=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
 

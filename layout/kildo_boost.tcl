@@ -235,7 +235,7 @@ proc draw_kildo_boost {} {
     set pfets {
         xrepp 2 0.5 2 0.5
         xclamp 0.42 0.5 1 0.5
-        xlimitp 2.75 0.5 3 1.8
+        xlimitp 2.75 0.5 2 1.8
         xdip 2.75 0.5 8 1.8
         xmirror 1.5 1 10 0.5
         xrepbiasn 1 4 1 1.0
@@ -290,16 +290,13 @@ proc draw_kildo_boost {} {
     set en_x [expr {([lindex $box 2] + [lindex [dict get $pbox xlimitp] 0]) / 2.0}]
     apply $wire metal2 $signal [list $en_gate $gate_below $en_x $gate_below $en_x $top]
 
-    # Wire XLIMITP: PB gate down, SP drains joined and down
+    # Wire XLIMITP: PB gate down, SP drain down
     set box [dict get $pbox xlimitp]
-    apply $bar $box 0.5 0 2 0
+    apply $bar $box 0.5 0 1 0
     set pb_gate [apply $stripe $box 0.5 0]
     set sp_drain [apply $stripe $box 0.5 1]
-    set sp_far [apply $stripe $box 0.5 3]
     apply $gate_down $pb_gate
     via_stack $sp_drain [expr {$row_p + 1.5}] metal1 metal2
-    via_stack $sp_far [expr {$row_p + 1.5}] metal1 metal2
-    apply $wire metal2 $signal [list $sp_drain [expr {$row_p + 1.5}] $sp_far [expr {$row_p + 1.5}]]
     lappend taps PB $pb_gate $gate_below SP $sp_drain [expr {$row_p + 1.5}]
     set pb_x [expr {([lindex $box 2] + [lindex [dict get $pbox xdip] 0]) / 2.0}]
     lappend taps PB $pb_x $top
