@@ -1,11 +1,13 @@
 Kildo design review
 ===================
 
-The plan was reviewed once before design by passes that worked concrete
-cases through it by hand. The table keeps each failing case that held, how the
-plan or the circuit answers it, and the run that covers it. Figures are from
-``signoff run signoff/kildo.toml`` at commit 830ac94, on the schematic with
-estimated wire loads, worst over the five corners unless a corner is named.
+The plan was reviewed before design by passes that worked concrete cases
+through it by hand, and the first cut was reviewed the same way (rows 18 to
+26). The table keeps each failing case that held, how the plan or the circuit
+answers it, and the run that covers it. Figures are from
+``signoff run signoff/kildo.toml`` and ``signoff run signoff/kildo_core.toml``
+at commit ccdc769, on the extracted control core with the pass device and
+divider as schematic, worst over the five corners unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -23,17 +25,18 @@ estimated wire loads, worst over the five corners unless a corner is named.
      - Booster specified in the exponential law: 0.2 to 0.4 uA of rest per
        device kept out of the tail, 12 uA at 150 mV, delay 5 ns at most. The
        dip device's well is driven with its gate.
-     - booster bench, every corner: 13.8 uA peak at ss_hot for a 150 mV fall,
-       but only 3.8 uA 20 ns after the step starts (listed); iq at tt 3.08 uA
+     - booster bench, every corner: 17.2 uA peak at ss_hot for a 150 mV fall,
+       but only 9.2 uA 20 ns after the step starts at ss_cold (stretch row,
+       listed); iq at tt 3.56 uA
    * - 2
      - A 12 uA tail at 100 uA into 100 pF puts the crossover past the output
        and divider poles: -10 to -24 deg.
      - overshoot, settling, start-up
      - Compensated divider; capped boosters; pm_boost row; Miller capacitor
-       7.7 pF with 3.5 kOhm in series (see 17)
-     - stability, TAIL forced to 27 uA (rise) and 25 uA (dip): pm_boost
-       47.2 deg at ff_hot; loadstep VOUT peak-to-peak from 3 us after each
-       edge 6.7 mV at ff_cold
+       7.7 pF with 2.5 kOhm in series (see 17)
+     - stability, TAIL forced to 26 uA (rise) and 42 uA (dip): pm_boost
+       39.1 deg at ff_hot, and 37.0 deg at worst over the crossings;
+       loadstep VOUT peak-to-peak from 3 us after each edge 4.1 mV at ff_cold
    * - 3
      - A voltage break between the divider and the FB gate drives the pair
        from an ideal source and loses the divider pole.
@@ -47,43 +50,44 @@ estimated wire loads, worst over the five corners unless a corner is named.
      - undershoot
      - Charge budget over time; compensated divider; Cgate (0.81 pF) well
        below Cc; 250 mV target
-     - loadstep: undershoot 285 mV at ss_hot (dip 53, 228 and 173 mV at 10,
-       26 and 50 ns; gate swing 446 mV; tail peak 24.7 uA)
+     - loadstep: undershoot 277.8 mV at ss_hot (dip 47, 236 and 172 mV at 10,
+       26 and 50 ns; gate swing 446 mV)
    * - 5
      - After the falling edge the boosted OTA rails GATE, and its return gives
        a second dip of 170 to 270 mV.
      - undershoot, settling
      - Undershoot and overshoot worst over both edges; GATE's rise above its
        final value printed
-     - loadstep, every corner: gate rise at most 162 mV (ff_hot); undershoot
+     - loadstep, every corner: gate rise at most 267 mV (ff_hot); undershoot
        within 300 mV at every corner
    * - 6
      - At 10 mA, VIN 1.6 V and ss_hot the pass device's gain of 4 to 5 cuts
        the bandwidth, and settling takes 3.9 to 4.9 us.
      - settling
      - Cc sized at that point
-     - stability ugf_hz 96.5 kHz at ss_hot, 10 mA; loadstep settle_dev_pct
-       0.34% at ss_hot
+     - stability ugf_hz 95.4 kHz at ss_hot, 10 mA; loadstep settle_dev_pct
+       0.24% at ss_hot
    * - 7
      - A 2 us filter runs both boosters through the start-up ramp; a 0.5 us
        filter lets an overshoot's rebound fire the other booster.
      - start-up, settling
      - Filter time constant 0.6 us (0.46 to 0.76 us over R and C)
-     - startup at 100 uA and 100 pF: peak-to-peak from 20 to 80 us 0.23 mV at
-       ss_cold, 0.011 mV at ff_cold; dev_pct below 1e-4 %
+     - startup at 100 uA and 100 pF: peak-to-peak from 20 to 80 us 0.78 mV at
+       ss_hot, 0.029 mV at ff_cold; dev_pct below 1e-4 %
    * - 8
      - The ground-current table left out the tail's factor of three, the
        IBIAS source's 13 nA and the divider at low R.
      - minor
      - Table redone
-     - iq at tt: 3.08 uA against 6 uA
+     - iq at tt: 3.56 uA against 6 uA
    * - 9
      - The pair's inversion charge kicks VREF through its 100 kOhm on the
        rising edge.
      - minor
      - REF pin excursion printed; 1.5 pF on REF inside the core, which
        matches the capacitance on FB
-     - loadstep vref_kick_mv: 19.1 mV at ff_hot (34 mV before the capacitor)
+     - loadstep vref_kick_mv: 23.4 mV at ff_hot (34 mV on the schematic
+       before the capacitor)
    * - 10
      - Dropout arithmetic used 1.48 V instead of 1.376 V.
      - minor
@@ -98,15 +102,14 @@ estimated wire loads, worst over the five corners unless a corner is named.
      - On a falling VIN step both boosters stay off and VOUT follows VIN down.
      - minor (stretch row)
      - None within the specified booster; recorded
-     - linestep: 352 mV falling and 178 mV rising at worst (stretch row,
-       listed)
+     - linestep: 352 mV at worst, ss_cold, 10 mA (stretch row, listed)
    * - 13
      - With EN low an opened IBIAS diode lets the pin rise to about 21 V.
      - minor
      - The diode stays on the pin; NB is switched off it and clamped to VSS,
        PB clamped to VIN
-     - the enable bench is not built yet (listed); the block bench gave the
-       pin at 0.58 V with EN low at tt
+     - enable bench, EN low for 20 us, every corner: the IBIAS pin at
+       0.62 V at most (ss_cold) while EN is low
    * - 14
      - The forced-boost run could not be built: TAIL was no port of the core.
      - blocks 2
@@ -116,8 +119,10 @@ estimated wire loads, worst over the five corners unless a corner is named.
      - A 50 us load step with a 1 ns step over the whole run takes 50,000
        steps.
      - minor
-     - The deck's step is set by its edges and the 10 ns print step
-     - loadstep with the baseline: about 6 s at tt on one thread
+     - The deck's step is 1 ns only for the 500 ns after each edge (see 21)
+       and 10 ns elsewhere
+     - loadstep with the baseline on the extracted core: 12 s at ss_hot on
+       one thread, 53 s with 1 ns over the whole run
    * - 16
      - pm_boost forced the dip booster's cap only at 10 mA, though the dip
        booster also fires at 100 uA after the falling load edge.
@@ -126,13 +131,84 @@ estimated wire loads, worst over the five corners unless a corner is named.
        series resistor the dip cap forced at 100 uA left 16 deg at tt; the
        fix is that of 17.
      - stability at 100 uA, 100 pF: the lower of the two forced cases is
-       pm_boost, 47.2 deg at ff_hot
+       pm_boost, 39.1 deg at ff_hot
    * - 17
      - Change made in the first cut: a 3.5 kOhm res_high_po in series with
        the Miller capacitor, which the plan did not have. It moves the
        undershoot's Cc path by about 27 ns of RC.
      - compensation change
      - Kept, because without it the rise booster's cap needed for a 300 mV
-       overshoot leaves 16 deg with the tail forced. It has not had an
-       independent review yet.
+       overshoot leaves 16 deg with the tail forced; now 2.5 kOhm (see 23).
+       The first cut's review (18 to 26) worked through it.
      - pm_boost and undershoot at every corner, as above
+   * - 18
+     - Booster onset: at ss_hot the dip 26 ns into the edge was the
+       baseline's; the sink reached 2 uA 17.6 ns after the edge (budget 5 ns),
+       and the rise side was slower still.
+     - undershoot and overshoot margins
+     - Separate fold nodes, resistors and sinks for the two boosters; XRISE
+       three replica units wide (0.3 uA of rest); on the drawn core eight
+       rise limit units. A third XLIMITP finger met the 270 mV target but
+       left 16 deg of pm_boost at a crossing and was taken out (design notes,
+       Margin and mismatch, Drawn core)
+     - booster: 9.2 to 17.8 uA 20 ns into a 150 mV fall; loadstep at ss_hot:
+       dip 236 mV at 26 ns against the baseline's 236 mV, 172 mV against
+       326 mV at 50 ns; undershoot 277.8 mV and overshoot 232.0 mV at worst,
+       so the undershoot misses the 270 mV target
+   * - 19
+     - Missing wire loads on the fast nodes.
+     - undershoot, overshoot
+     - Estimated wire loads on the schematic until the core was drawn; now
+       the extraction's 1,255 fF of wiring
+     - every row on the extracted core (pex of kildo_core)
+   * - 20
+     - Fold mirror mismatch: sigma of the overshoot 15 to 17 mV with 10
+       samples, mean plus 3 sigma about 310 mV at ff_hot.
+     - overshoot on real parts
+     - The rise path's small devices sized for matching (design notes,
+       Margin and mismatch); project rows with 30 fixed-seed samples at every
+       corner
+     - undershoot_mismatch 287.4 mV and overshoot_mismatch 259.5 mV mean plus
+       3 sigma, both at ss_hot (at most 300 mV); sigma of the overshoot 7.6 to
+       8.7 mV
+   * - 21
+     - The 10 ns time step read the undershoot 3 mV low.
+     - undershoot read low
+     - At most 1 ns for the 500 ns after each edge in loadstep, linestep and
+       enable, set by breakpoints, and 10 ns elsewhere; 1 ns over the whole
+       run in booster
+     - the ss_hot loadstep deck of e07b86d run with the window, with 1 ns and
+       with 0.2 ns over the whole run: undershoot 268.795, 268.795 and
+       268.909 mV, overshoot 231.944, 231.944 and 231.973 mV
+   * - 22
+     - The MIM generator stops at 30 um a side, so Cc must be an array, and
+       nine units extract more than one large device.
+     - blocks drawing Cc
+     - Cc written in the schematic as the nine 20.7 um units that are drawn
+     - LVS of kildo_core: 59 devices and 10 ports match; pm_boost 39.1 deg on
+       the extraction; fault miller_cap_small caught by phase_margin
+       (17.6 deg)
+   * - 23
+     - Rz width w = 1 um is not one that the kit draws.
+     - blocks LVS
+     - w = 1.41 um, l = 10 um: 2.5 kOhm, the zero near 8 MHz
+     - LVS match; pm_boost and loadstep as above
+   * - 24
+     - boost_bias_off as planned cannot be built: any other bias node turns
+       XDIP hard on.
+     - the model stage's planted fault
+     - XRP returned to VIN instead of REPP
+     - not built yet: it needs the model row (listed in signoff/pending)
+   * - 25
+     - The netlist does not load on the kit's binned ngspice library.
+     - integration
+     - The IP is specified on the kit's continuous models; the README gives
+       the ``.lib`` line
+     - ``make sim`` on a clean clone; the datasheet is not written yet
+       (listed)
+   * - 26
+     - The load step into 0 pF overshoots by 310 mV at tt.
+     - none binding
+     - Stretch rows of the project's own
+     - undershoot_0pf 239.3 mV, overshoot_0pf 334.8 mV at ss_hot (missed,
+       listed)

@@ -36,55 +36,101 @@ while the standing bias stays low.
 
 ## Results
 
-These are the schematic's figures with estimated wire loads, from
-`signoff run signoff/kildo.toml` at commit 830ac94. Each is the worst over the
-five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot); the VOUT rows are mean
-minus or plus three sigma of 30 mismatch samples. The verdict of that run is
-SIGNOFF OPEN: the model row has no bench yet, and the core is not drawn yet, so
-no figure comes from an extracted layout.
+These are the figures of `signoff run signoff/kildo.toml` at commit ccdc769.
+Every row simulates the drawn control core as Magic extracts it (its devices
+and 1,255 fF of wiring capacitance, no wire resistance), with the pass device
+and the divider as schematic with their estimated wiring; signoff's own table
+calls that "on the schematic" because those two are not drawn. Each figure is
+the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot); the
+VOUT rows and the two mismatch rows are mean minus or plus three sigma of 30
+fixed-seed mismatch samples. The verdict is SIGNOFF OPEN, because the model row
+has no bench yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| VOUT, least over VIN and load | at least 1.164 V | 1.1885 V | ss_cold | met |
-| VOUT, greatest over VIN and load | at most 1.236 V | 1.2194 V | ff_hot | met |
-| Dropout at 10 mA | at most 300 mV | 144 mV | ss_cold | met |
-| Ground current, VIN 1.8 V, 100 uA | at most 6 uA | 3.08 uA | tt | met |
-| Undershoot, 100 uA to 10 mA and back, 100 pF | at most 300 mV | 285 mV | ss_hot | met |
-| Overshoot, same step | at most 300 mV | 265 mV | ff_hot | met |
-| Settling, 5 us after each edge | at most 1% | 0.34% | ss_hot | met |
-| Phase margin, 100 uA and 10 mA, 0 and 100 pF | at least 45 deg | 82.7 deg | ff_cold, 100 uA, 100 pF | met |
-| Start-up, error from 50 us | at most 1% | 4e-5 % | ss_cold, 100 uA | met |
-| Model undershoot against the transistors | at most 20% | | | not built |
-| Phase margin with the tail forced to each booster's cap (project row) | at least 30 deg | 47.2 deg | ff_hot, 100 uA | met |
-| PSRR at 10 kHz, 10 mA (stretch) | at least 40 dB | 19.9 dB | ss_hot | missed |
-| Line step 1.6 to 1.95 V and back (stretch) | at most 100 mV | 352 mV | ss_hot, 10 mA | missed |
+| Row | Limit | Worst | Where | Core | Status |
+|---|---|---|---|---|---|
+| VOUT, least over VIN and load | at least 1.164 V | 1.1902 V | ss_cold | extracted | met |
+| VOUT, greatest over VIN and load | at most 1.236 V | 1.2184 V | ff_hot | extracted | met |
+| Dropout at 10 mA | at most 300 mV | 144 mV | ss_cold | extracted | met |
+| Ground current, VIN 1.8 V, 100 uA | at most 6 uA | 3.56 uA | tt | extracted | met |
+| Undershoot, 100 uA to 10 mA and back, 100 pF | at most 300 mV | 277.8 mV | ss_hot | extracted | met |
+| Overshoot, same step | at most 300 mV | 232.0 mV | ss_hot | extracted | met |
+| Settling, 5 us after each edge | at most 1% | 0.24% | ss_hot | extracted | met |
+| Phase margin, 100 uA and 10 mA, 0 and 100 pF | at least 45 deg | 81.6 deg | ff_cold, 100 uA, 100 pF | extracted | met |
+| Start-up, error from 50 us | at most 1% | 4e-5 % | ff_hot, 10 mA | extracted | met |
+| Model undershoot against the transistors | at most 20% | | | | not built |
+| Phase margin with the tail forced to each booster's cap (project row) | at least 30 deg | 39.1 deg | ff_hot, 100 uA | extracted | met |
+| Undershoot, mean + 3 sigma of 30 samples (project row) | at most 300 mV | 287.4 mV | ss_hot | extracted | met |
+| Overshoot, mean + 3 sigma of 30 samples (project row) | at most 300 mV | 259.5 mV | ss_hot | extracted | met |
+| Error from 50 us after EN rises (project row) | at most 1% | 5e-5 % | ss_hot, 10 mA | extracted | met |
+| Overshoot after EN rises (project row) | at most 300 mV | 66.1 mV | ff_hot, 100 uA | extracted | met |
+| PSRR at 10 kHz, 10 mA (stretch) | at least 40 dB | 19.9 dB | ss_hot | extracted | missed |
+| Line step 1.6 to 1.95 V and back (stretch) | at most 100 mV | 352 mV | ss_cold, 10 mA | extracted | missed |
+| Undershoot into 0 pF (stretch) | at most 300 mV | 239.3 mV | ss_hot | extracted | met |
+| Overshoot into 0 pF (stretch) | at most 300 mV | 334.8 mV | ss_hot | extracted | missed |
 
-On the same load step the baseline, which is the same netlist with the boost
-coupling capacitors taken out of action, reaches 428 mV of undershoot,
-401 mV of overshoot and 3.97% of settling error at worst. The whole table, with
-the booster's tail currents, is written to `build/signoff/kildo/spec/table.md`
-by every run, and `signoff/pending` lists what is open.
+The booster bench drives the core's VSNS input directly. Its budget rows
+(stretch) give 9.2 uA of tail 20 ns into a 150 mV fall at ss_cold (at least
+12 uA, missed), a dip cap of 30.3 to 39.7 uA (at least 20 uA, met), a rise cap
+of 23.8 to 25.6 uA, and 0.81 uA and 1.56 uA of tail for a 30 mV rise and fall
+at ff_hot (at most 0.8 uA, both missed). The undershoot misses the design's own
+target of 270 mV at ss_hot; the design notes (Drawn core) keep the attempts. On the same load step the baseline, which is the
+same netlist with the boost coupling capacitors taken out of action, reaches
+427.8 mV of undershoot, 398.7 mV of overshoot and 3.92% of settling error at
+worst. The whole table is written to `build/signoff/kildo/spec/table.md` by
+every run, and `signoff/pending` lists what is open.
+
+`signoff run signoff/kildo_core.toml` at the same commit is SIGNOFF PASS: no
+DRC violation in Magic's or KLayout's deck, an LVS match of 59 devices and
+10 ports, and the booster's row boost_dip at 17.2 uA at worst on the
+extraction (at least 12 uA).
+
+## Layout
+
+![kildo_core as drawn](doc/kildo_core_layout.png)
+
+The control core as `layout/kildo_core.tcl` draws it from the kit's device
+generators: from left to right the bias, the error amplifier with its
+common-centroid input pair, the booster with its filter resistors under the
+MIM capacitors, and the Miller array of nine MIM units beside the REF
+capacitor. Its area is 22,706 um2 (kildo_core.area_um2 of the LVS run above).
+`make layout` writes `build/gds/kildo_core.gds`; `make plot` renders the plot
+with KLayout's Python module.
 
 ## Use
 
-You need ngspice, Tcl, make, the SKY130 PDK under `$PDK_ROOT` and the sign-off
-command `signoff`, which the project uses as its sign-off and does not carry.
-Only a run whose last line is SIGNOFF PASS is signed off.
+You need ngspice, Tcl, make, Magic, Netgen, KLayout, the SKY130 PDK under
+`$PDK_ROOT` and the sign-off command `signoff`, which the project uses as its
+sign-off and does not carry. Only a run whose last line is SIGNOFF PASS is
+signed off.
 
 ```
 make sim     # load step at tt, Kildo and the baseline side by side
-make test    # known-answer tests of the measurements, then signoff run on each configuration
+make test    # known-answer tests of the measurements, the layout, then signoff run on each configuration
+make plot    # the layout plot, with $PYTHON_EXE's KLayout module
 ```
 
 `make test` fails on SIGNOFF FAIL or ERROR and prints `signoff/pending` last.
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`. `make crossings`
+runs each short bench once at the four crossings of the specification's
+ranges in `signoff/crossings/kildo_crossings.toml`; it is not part of CI.
+
+The netlists need the kit's continuous models. A deck of your own loads them
+with
+
+```
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+```
+
+(or `ss`, `ff`). The binned library under `libs.tech/ngspice` refuses the
+core's device sizes ("could not find a valid modelname").
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | blocks/ | one subcircuit a file |
+| layout/ | the Magic script of the control core, one procedure a block, and the plot script |
 | benches/ | the decks, their measurement files and the two fixtures |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| tests/ | known-answer tests of the measurement files; cases/ holds their inputs |
-| doc/ | design notes and the design review |
+| signoff/ | the two configurations, the locked limits copies, the crossings configuration and the pending list |
+| tests/ | known-answer tests of the measurement files; cases/ holds their inputs; faults/ the planted faults |
+| doc/ | design notes, the design review and the layout plot |

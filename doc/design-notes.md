@@ -92,9 +92,18 @@ listed; the last is that design itself.
 stepped over most of the 35 ns dip. A 1 ns maximum step in the loadstep,
 linestep, booster and enable benches takes the ss_hot undershoot from
 284.8 mV to 287.5 mV, at six times the run time (25 s at ss_hot).
+On the drawn core a whole run at 1 ns takes 53 s at ss_hot, too long for 150
+mismatch samples in CI, so the loadstep, linestep and enable benches now hold
+the step to 1 ns only for the 500 ns after each edge, where the dip and the
+overshoot form, by a source that sets a breakpoint every 1 ns there, and let
+it grow to 10 ns elsewhere. The ss_hot deck of e07b86d gives 268.795 mV of
+undershoot and 231.944 mV of overshoot so, the same with 1 ns over the whole
+run, and 268.909 mV and 231.973 mV with 0.2 ns over the whole run, in 12 s,
+53 s and 240 s on one thread (ngspice run by hand in the deck's folder with
+`set ngbehavior=hsa`, the compatibility mode that signoff's run logs report).
 
-**Wire loads cost 8 mV of undershoot.** The core's fast nodes now carry
-estimated capacitance (GATE 15 fF, TAIL 30 fF, the Miller bottom plates
+**Wire loads cost 8 mV of undershoot.** Until the core was drawn its fast
+nodes carried estimated capacitance (GATE 15 fF, TAIL 30 fF, the Miller bottom plates
 130 fF, the pair's drains 20 fF each, the fold and mirror nodes 10 to 15 fF).
 With them and the 1 ns step the first cut gave 295.3 mV of undershoot at
 ss_hot and 273.5 mV of overshoot at ff_hot. Ten mismatch samples at ff_hot
@@ -122,16 +131,103 @@ every rise the dip device's rest current left the node, and at the start of
 every dip the rise rest current did, so each booster first had to recharge
 it. With separate fold nodes each side keeps its own rest point. The dip
 side still reaches only 2 to 3 uA 20 ns into a 150 mV fall at ss_hot. A
-wider XLIMITP speeds it, but also raises the dip booster's cap, and the phase
-margin with the tail forced to that cap falls fast at ss_cold and 10 mA
-(62 deg at 30 uA, 43 deg at 33 uA, 31 deg at 36 uA). A 2.5 kOhm Rz instead of
-3.6 kOhm lets Cc carry the gate sooner (5 mV less undershoot) and costs about
-20 mV of overshoot, which the new rise path can spare.
+2.5 kOhm Rz instead of 3.6 kOhm lets Cc carry the gate sooner (5 mV less
+undershoot) and costs about 20 mV of overshoot, which the new rise path can
+spare. A wider XLIMITP was held back in these attempts, because trials with
+the 3.6 kOhm Rz had shown the phase margin with the tail forced to the dip cap
+falling fast as the cap rose; those trials' figures were not kept, and with
+2.5 kOhm it holds over the five corners but not at every crossing (attempt 4,
+under Drawn core).
 
-The undershoot stays above the 270 mV target at ss_hot (284.5 mV, and
-289.6 mV mean plus 3 sigma with ten samples) after three attempts; every
-other corner is within it. The next step would be gain ahead of the boost
-devices' gates, which changes the architecture.
+On the schematic the undershoot stayed above the 270 mV target at ss_hot
+(284.5 mV, and 289.6 mV mean plus 3 sigma with ten samples) after three
+attempts; every other corner was within it. Two more attempts on the drawn
+core follow under Drawn core.
+
+## Drawn core
+
+These figures come from `signoff run signoff/kildo.toml`,
+`signoff run signoff/kildo_core.toml` and `make crossings` at commit ccdc769,
+on the extracted core with the pass device and divider as schematic, unless
+another run is named.
+
+**The drawn rise booster was a quarter weaker than its schematic.** The first
+extraction, with attempt 3's sizes, gave 261.9 mV of overshoot at ss_hot where
+the schematic gave 234.5 mV, and with 30 mismatch samples mean plus 3 sigma was
+301.6 mV, over the 300 mV limit. That run was of e07b86d's layout script with
+two XLIMITP fingers and six XLIMITN units, a tree that was not committed. The
+models' current per micron changes with width: at tt with 0.3 V on the gate a
+12 um nfet_01v8_lvt carries 13.3 times a 1.2 um one, but twenty 0.6 um fingers
+carry exactly ten times two of them. The schematic's single wide devices gave
+the rise fold mirror a third more gain than the drawn fingers have. Eight
+XLIMITN units instead of six raise the rise cap to 23.8 to 25.6 uA and bring
+the overshoot at ss_hot to 232.0 mV; its sigma over 30 samples falls from 12.6
+to 8.7 mV as well.
+
+**Attempt 4, a third XLIMITP finger, broke pm_boost at a crossing.** With eight
+XLIMITN units the undershoot at ss_hot was 277.8 mV. A third 2.75 um finger on
+XLIMITP (8.25 um, commit e07b86d) took it to 268.8 mV, within the 270 mV
+target at every corner, and kept pm_boost at 37.8 deg over the five corners
+with 62 uA forced. But it raised the dip cap to 63.8 uA at x_ff_cold_highrc
+(ff, 0 C, VIN 1.95 V, high R and C), and there the phase margin at 10 mA with
+the tail forced falls off a cliff: 94, 49, 26 and 16 deg with 40, 48, 56 and
+62 uA forced (`signoff sim signoff/crossings/kildo_crossings.toml stability
+--corner x_ff_cold_highrc` at e07b86d, `dip_cap` edited in the bench). Narrower
+fingers did not give both: in e07b86d's extracted netlist, edited by hand and
+run by ngspice in signoff's decks, XLIMITP at 7.2, 6.2 and 5.5 um gave 271.1,
+273.5 and 277.8 mV of undershoot at ss_hot and dip caps of 58.1, 52.7 and
+41.4 uA at that crossing. XLIMITP is back at two fingers (5.5 um, ccdc769),
+where the crossing's cap of 41.4 uA keeps pm_boost above 37 deg at every
+corner and crossing.
+
+| Attempt | Change | Undershoot, worst | Overshoot, worst | Mean + 3 sigma, 30 samples, under / over | Result |
+|---|---|---|---|---|---|
+| 3, drawn | attempt 3's sizes, extracted | 277.8 mV, ss_hot | 261.9 mV, ss_hot | 286.4 / 301.6 mV, ss_hot | overshoot row missed |
+| 4, drawn | eight XLIMITN units, three XLIMITP fingers (e07b86d) | 268.8 mV, ss_hot | 231.9 mV, ss_hot | 277.7 / 256.9 mV, ss_hot | pm_boost 15.8 deg at x_ff_cold_highrc, 10 mA |
+| 5, drawn | eight XLIMITN units, two XLIMITP fingers (ccdc769) | 277.8 mV, ss_hot | 232.0 mV, ss_hot | 287.4 / 259.5 mV, ss_hot | kept |
+
+The undershoot target of 270 mV is missed at ss_hot after these attempts: the
+kept design gives 277.8 mV (every other corner is within 254 mV), and the
+best figure, 268.8 mV, came only with a dip cap that the loop cannot carry at
+every crossing. The next steps would change the architecture: gain ahead of
+the boost devices' gates, or a dip cap that tracks the bias current over the
+corners instead of the short XLIMITP's own spread.
+
+**The quiet rows are missed on the drawn core.** A 30 mV VSNS fall lifts the
+tail to 1.56 uA at ff_hot (0.59 uA at rest), and a 30 mV rise to 0.81 uA; the
+budget rows ask for 0.8 uA. The schematic of 3762fff gave 0.88 and 0.80 uA
+at worst (`signoff sim signoff/kildo.toml booster`). The drawn dip booster,
+whose fold mirror has the drawn 10:1 ratio, answers a small fall harder.
+These are stretch rows and stay listed, with the dip booster's tail 20 ns
+into a 150 mV fall, 9.2 uA at ss_cold (at least 12 uA).
+
+**Ground current rose by 0.5 uA.** The extracted core draws 3.56 uA at tt
+against 3.08 uA for the schematic of 830ac94, within the 6 uA limit.
+
+**The 0 pF overshoot is past 300 mV.** Into no load capacitor the overshoot
+is 334.8 mV at ss_hot (stretch row, listed); the undershoot is 239.3 mV.
+
+**The disabled output sits at 127 mV at ff_hot.** With EN low and a 12 kOhm
+load (100 uA at 1.2 V) the pass device's leakage holds VOUT at 127 mV at
+ff_hot and below 5 mV at every other corner and load (enable bench,
+vout_off_mv). No row limits it.
+
+**The crossings.** `make crossings` at ccdc769 runs each short bench once,
+without mismatch, at x_ss_cold, x_ff_hot_1v6, x_ss_hot_lowrc and
+x_ff_cold_highrc (`signoff/crossings/kildo_crossings.toml`). Every binding row
+is met there: VOUT 1.1988 to 1.2071 V nominal, dropout 144.2 mV at worst
+(x_ss_cold), ground current 3.80 uA at worst (x_ff_hot_1v6), undershoot
+283.7 mV and overshoot 257.3 mV (both x_ss_hot_lowrc), settling 0.16%, phase
+margin 81.1 deg, pm_boost 37.0 deg (x_ss_hot_lowrc), start-up and enable errors
+below 1e-4 %. The misses are stretch rows: the 0 pF overshoot (344.7 mV at
+x_ss_hot_lowrc, 329.7 mV at x_ff_hot_1v6), the quiet rows (2.16 uA for a fall
+and 1.31 uA for a rise at x_ff_cold_highrc) and the dip booster's 20 ns figure
+(3.8 uA at x_ss_hot_lowrc, 9.2 uA at x_ss_cold). The crossings' undershoot at
+x_ss_hot_lowrc is 6 mV above the locked corners' worst, inside the 300 mV limit
+but not covered by the mismatch rows, whose corners are the locked five.
+
+The core is 22,706 um2 as drawn (the LVS run's area) and carries 1,255 fF of
+extracted wiring.
 
 ## Benches
 
