@@ -1,6 +1,7 @@
 * Kildo enable from shutdown
 .include ../blocks/kildo_ldo.spice
 .include pins.spice
+.include edge_clock.spice
 .param vdd=1.8 iload=100u cload=100p
 
 vvin vin 0 {vdd}
@@ -15,10 +16,8 @@ xdut vin 0 vout vref ibias en kildo_ldo
 rload vout 0 {1.2 / iload}
 cload vout 0 {cload}
 
-* Breakpoints every 1 ns for the 500 ns from EN's edge hold the solver to a
-* 1 ns step while the gate and the tail first move; the rest steps at 10 ns.
-vclock1 clock1 0 PULSE(0 1m 20u 1n 1n 1n 4n 125)
-rclock1 clock1 0 1meg
+* step at most 1 ns for the 500 ns from EN's edge
+xclock1 0 edge_clock td=20u
 
 * The tail current is a device current that the extracted core does not name,
 * so the fold nodes that drive the two booster sinks are probed instead, by the

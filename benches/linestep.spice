@@ -1,6 +1,7 @@
 * Kildo line step
 .include ../blocks/kildo_ldo.spice
 .include pins.spice
+.include edge_clock.spice
 .param vdd=1.8 iload=100u cload=100p
 
 * VIN steps 1.6 to 1.95 V at 10 us and back at 30 us, 100 ns edges
@@ -10,12 +11,9 @@ xdut vin 0 vout vref ibias vin kildo_ldo
 iload vout 0 {iload}
 cload vout 0 {cload}
 
-* Breakpoints every 1 ns for the 500 ns from each edge hold the solver to a
-* 1 ns step where the dip and the overshoot form; the rest steps at 10 ns.
-vclock1 clock1 0 PULSE(0 1m 10u 1n 1n 1n 4n 125)
-rclock1 clock1 0 1meg
-vclock2 clock2 0 PULSE(0 1m 30u 1n 1n 1n 4n 125)
-rclock2 clock2 0 1meg
+* step at most 1 ns for the 500 ns from each edge
+xclock1 0 edge_clock td=10u
+xclock2 0 edge_clock td=30u
 
 .control
 save v(vout)

@@ -2,6 +2,7 @@
 .include ../blocks/kildo_ldo.spice
 .include kildo_ldo_base.spice
 .include pins.spice
+.include edge_clock.spice
 .param vdd=1.8 cload=100p light=100u heavy=10m
 
 vvin vin 0 {vdd}
@@ -18,12 +19,9 @@ xbase vin 0 vout_base vref_base ibias_base vin kildo_ldo_base
 iload_base vout_base 0 PWL(0 {light} 10u {light} 10.1u {heavy} 30u {heavy} 30.1u {light})
 cload_base vout_base 0 {cload}
 
-* Breakpoints every 1 ns for the 500 ns from each edge hold the solver to a
-* 1 ns step where the dip and the overshoot form; the rest steps at 10 ns.
-vclock1 clock1 0 PULSE(0 1m 10u 1n 1n 1n 4n 125)
-rclock1 clock1 0 1meg
-vclock2 clock2 0 PULSE(0 1m 30u 1n 1n 1n 4n 125)
-rclock2 clock2 0 1meg
+* step at most 1 ns for the 500 ns from each edge
+xclock1 0 edge_clock td=10u
+xclock2 0 edge_clock td=30u
 
 * The tail current is a device current that the extracted core does not name,
 * so the fold nodes that drive the two booster sinks are probed instead, by the

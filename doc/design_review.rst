@@ -2,7 +2,7 @@ Kildo design review
 ===================
 
 The plan was reviewed before design by passes that worked concrete cases
-through it by hand, and the first cut was reviewed the same way (rows 18 to
+through it step by step, and the first cut was reviewed the same way (rows 18 to
 26). The table keeps each failing case that held, how the plan or the circuit
 answers it, and the run that covers it. Figures are from
 ``signoff run signoff/kildo.toml`` and ``signoff run signoff/kildo_core.toml``

@@ -121,12 +121,11 @@ proc draw_kildo_boost {} {
     set middle [expr {$y1 + 0.775}]
     set gate_via [expr {$y2 + 0.2}]
     set tail_via [expr {$y2 + 0.8}]
-    set tail_columns {}
     # Drop a sink row's source stripes to the VSS rail and raise its drain
     # stripes to the TAIL bus
     set sink_stripes {{box l sources drains} {
         upvar 1 stripe stripe wire wire signal signal rail_top rail_top \
-            middle middle tail_via tail_via tail_columns tail_columns
+            middle middle tail_via tail_via
         set y1 [lindex $box 1]
         foreach k $sources {
             set sx [apply $stripe $box $l $k]
@@ -137,8 +136,7 @@ proc draw_kildo_boost {} {
             via_stack $sx $middle metal1 metal2
             apply $wire metal2 $signal [list $sx $middle $sx $tail_via]
             via_stack $sx $tail_via metal1 metal2
-            lappend tail_columns $sx
-        }
+            }
     }}
     apply $sink_stripes $fold 0.5 {1 3 5 7 9 11 12} {2 4 6 8 10}
     apply $bar $fold 0.5 0 10 1
@@ -290,14 +288,23 @@ proc draw_kildo_boost {} {
     set en_x [expr {([lindex $box 2] + [lindex [dict get $pbox xlimitp] 0]) / 2.0}]
     apply $wire metal2 $signal [list $en_gate $gate_below $en_x $gate_below $en_x $top]
 
+    # Wire a P row device's gate (first stripe) down and its drain (second
+    # stripe) to a via at drain_y, and note both taps
+    set gate_and_drain {{name l last gate_net drain_net drain_y} {
+        upvar 1 pbox pbox bar bar stripe stripe gate_down gate_down \
+            gate_below gate_below row_p row_p taps taps
+        set box [dict get $pbox $name]
+        apply $bar $box $l 0 $last 0
+        set gate [apply $stripe $box $l 0]
+        set drain [apply $stripe $box $l 1]
+        apply $gate_down $gate
+        via_stack $drain $drain_y metal1 metal2
+        lappend taps $gate_net $gate $gate_below $drain_net $drain $drain_y
+        return $box
+    }}
+
     # Wire XLIMITP: PB gate down, SP drain down
-    set box [dict get $pbox xlimitp]
-    apply $bar $box 0.5 0 1 0
-    set pb_gate [apply $stripe $box 0.5 0]
-    set sp_drain [apply $stripe $box 0.5 1]
-    apply $gate_down $pb_gate
-    via_stack $sp_drain [expr {$row_p + 1.5}] metal1 metal2
-    lappend taps PB $pb_gate $gate_below SP $sp_drain [expr {$row_p + 1.5}]
+    set box [apply $gate_and_drain xlimitp 0.5 1 PB SP [expr {$row_p + 1.5}]]
     set pb_x [expr {([lindex $box 2] + [lindex [dict get $pbox xdip] 0]) / 2.0}]
     lappend taps PB $pb_x $top
 
@@ -343,13 +350,7 @@ proc draw_kildo_boost {} {
     set vsns_x [expr {($x2 + [lindex [dict get $pbox xrepbiasn] 0]) / 2.0}]
 
     # Wire XREPBIASN: PB gate down, REPN drain down
-    set box [dict get $pbox xrepbiasn]
-    apply $bar $box 4 0 0 0
-    set gate [apply $stripe $box 4 0]
-    set drain [apply $stripe $box 4 1]
-    apply $gate_down $gate
-    via_stack $drain [expr {$row_p + 1.335}] metal1 metal2
-    lappend taps PB $gate $gate_below REPN $drain [expr {$row_p + 1.335}]
+    set box [apply $gate_and_drain xrepbiasn 4 0 PB REPN [expr {$row_p + 1.335}]]
     set vin_right [expr {[lindex $box 2] + 0.3}]
 
     # Wire the NB nfets: sources down to a VSS bar, gates up to NB
@@ -450,19 +451,7 @@ proc draw_kildo_boost {} {
     apply $wire metal2 $signal [list $spine [expr {$upper - 1.4}] $spine $vsns_jog $vsns_x $vsns_jog $vsns_x $top]
 
     # Run TAIL up from its bus
-    # A riser closer than a via and its spacing to a sink drain's via joins
-    # that via on metal2 instead of taking one of its own.
-    set nearest [lindex $tail_columns 0]
-    foreach sx $tail_columns {
-        if {abs($sx - $tail_x) < abs($nearest - $tail_x)} {
-            set nearest $sx
-        }
-    }
-    if {abs($nearest - $tail_x) < 0.43} {
-        apply $wire metal2 $signal [list $nearest $tail_via $tail_x $tail_via]
-    } else {
-        via_stack $tail_x $tail_via metal1 metal2
-    }
+    via_stack $tail_x $tail_via metal1 metal2
     apply $wire metal2 $signal [list $tail_x $tail_via $tail_x $top]
 
     # Draw the supply rails, edge columns and the VIN track over the resistors

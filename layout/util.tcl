@@ -67,30 +67,13 @@ proc drc_report {} {
 
 # drop each tap (net, x, y) onto its net's metal1 track on a metal2 column of
 # half-width half, then join each net's columns along its track
-# A column closer than 0.43 um (a via1 and its spacing) to one of its own net
-# is bridged to that column's via on metal2 instead of taking a via of its own.
 proc drop_to_tracks {taps tracks half bar_half} {
     set spans {}
-    set vias {}
     foreach {net column y} $taps {
         set track [dict get $tracks $net]
         paint_box metal2 [expr {$column - $half}] [expr {min($y, $track)}] \
             [expr {$column + $half}] [expr {max($y, $track)}]
-        set near {}
-        if {[dict exists $vias $net]} {
-            foreach x [dict get $vias $net] {
-                if {abs($x - $column) < 0.43} {
-                    set near $x
-                }
-            }
-        }
-        if {$near eq ""} {
-            via_stack $column $track metal1 metal2
-            dict lappend vias $net $column
-        } else {
-            paint_box metal2 [expr {min($near, $column) - 0.17}] [expr {$track - 0.17}] \
-                [expr {max($near, $column) + 0.17}] [expr {$track + 0.17}]
-        }
+        via_stack $column $track metal1 metal2
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] low high
             dict set spans $net [list [expr {min($low, $column)}] [expr {max($high, $column)}]]

@@ -6,11 +6,12 @@ delivers 100 uA to 10 mA into 0 to 100 pF on about 3 uA of ground current.
 
 A current-mirror OTA with an nfet_01v8_lvt pair drives the gate of a
 pfet_01v8 pass device, compensated by a Miller capacitor from VOUT to the
-gate. Its tail runs on 0.44 uA at rest. A booster high-passes VOUT onto an
-NMOS and a PMOS boost device, each resting just below threshold, and adds
-their current to the OTA's tail only while VOUT moves. The tail then reaches
-about 20 uA within tens of nanoseconds of a load step, so the gate slews fast
-while the standing bias stays low.
+gate. A booster high-passes VOUT onto an NMOS and a PMOS boost device, each
+resting just below threshold, and adds their current to the OTA's tail only
+while VOUT moves, so the gate slews fast while the standing bias stays low.
+In the booster bench of `signoff run signoff/kildo.toml` at commit ccdc769 the
+tail rests at 0.47 to 0.59 uA over the corners and reaches 9 to 18 uA 20 ns
+into a 150 mV fall of VOUT.
 
 ```
                   +----------------------- kildo_core -----------------------+
@@ -130,7 +131,7 @@ core's device sizes ("could not find a valid modelname").
 |---|---|
 | blocks/ | one subcircuit a file |
 | layout/ | the Magic script of the control core, one procedure a block, and the plot script |
-| benches/ | the decks, their measurement files and the two fixtures |
+| benches/ | the decks, their measurement files, the two fixtures and the step-limit source |
 | signoff/ | the two configurations, the locked limits copies, the crossings configuration and the pending list |
 | tests/ | known-answer tests of the measurement files; cases/ holds their inputs; faults/ the planted faults |
 | doc/ | design notes, the design review and the layout plot |

@@ -99,7 +99,7 @@ overshoot form, by a source that sets a breakpoint every 1 ns there, and let
 it grow to 10 ns elsewhere. The ss_hot deck of e07b86d gives 268.795 mV of
 undershoot and 231.944 mV of overshoot so, the same with 1 ns over the whole
 run, and 268.909 mV and 231.973 mV with 0.2 ns over the whole run, in 12 s,
-53 s and 240 s on one thread (ngspice run by hand in the deck's folder with
+53 s and 240 s on one thread (ngspice run directly on the deck in its folder with
 `set ngbehavior=hsa`, the compatibility mode that signoff's run logs report).
 
 **Wire loads cost 8 mV of undershoot.** Until the core was drawn its fast
@@ -173,7 +173,7 @@ with 62 uA forced. But it raised the dip cap to 63.8 uA at x_ff_cold_highrc
 the tail forced falls off a cliff: 94, 49, 26 and 16 deg with 40, 48, 56 and
 62 uA forced (`signoff sim signoff/crossings/kildo_crossings.toml stability
 --corner x_ff_cold_highrc` at e07b86d, `dip_cap` edited in the bench). Narrower
-fingers did not give both: in e07b86d's extracted netlist, edited by hand and
+fingers did not give both: in e07b86d's extracted netlist, its XLIMITP lines edited and
 run by ngspice in signoff's decks, XLIMITP at 7.2, 6.2 and 5.5 um gave 271.1,
 273.5 and 277.8 mV of undershoot at ss_hot and dip caps of 58.1, 52.7 and
 41.4 uA at that crossing. XLIMITP is back at two fingers (5.5 um, ccdc769),
