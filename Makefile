@@ -8,7 +8,7 @@ CROSSING_BENCHES := dc dropout iq stability startup booster enable loadstep
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit layout plot signoff lock clean crossings
+.PHONY: sim test unit layout plot plots model-plot signoff lock clean crossings
 
 # load step at tt, regulator and baseline
 sim:
@@ -38,6 +38,20 @@ build/gds/kildo_core.gds: $(wildcard layout/*.tcl) | build
 PYTHON_EXE ?= python3
 plot: build/gds/kildo_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/kildo_core_layout.png
+
+# the datasheet's typical curves in doc/plots, simulated through
+# signoff/plots/kildo_plots.toml on the extracted core, outside CI
+GNUPLOT_INSTALL = command -v gnuplot > /dev/null || (apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox)
+
+plots: layout
+	@$(GNUPLOT_INSTALL)
+	tclsh plots/plots.tcl curves
+
+# the Verilog-A model against the transistors on the load step, from the model
+# bench of signoff/kildo.toml; plots will depend on it once that bench exists
+model-plot: layout
+	@$(GNUPLOT_INSTALL)
+	tclsh plots/plots.tcl model
 
 # each configuration whole; OPEN passes only because everything open is listed
 signoff: | build

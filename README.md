@@ -108,12 +108,16 @@ signed off.
 make sim     # load step at tt, Kildo and the baseline side by side
 make test    # known-answer tests of the measurements, the layout, then signoff run on each configuration
 make plot    # the layout plot, with $PYTHON_EXE's KLayout module
+make plots   # the datasheet's typical curves in doc/plots, with gnuplot
 ```
 
 `make test` fails on SIGNOFF FAIL or ERROR and prints `signoff/pending` last.
 `.ci/run` installs what is missing and calls `make test`. `make crossings`
 runs each short bench once at the four crossings of the specification's
 ranges in `signoff/crossings/kildo_crossings.toml`; it is not part of CI.
+Nor is `make plots`, which simulates the plot decks of `plots/` through
+`signoff/plots/kildo_plots.toml` on the extracted core, installs gnuplot if it
+is missing, and takes about five minutes.
 
 The netlists need the kit's continuous models. A deck of your own loads them
 with
@@ -132,6 +136,7 @@ core's device sizes ("could not find a valid modelname").
 | blocks/ | one subcircuit a file |
 | layout/ | the Magic script of the control core, one procedure a block, and the plot script |
 | benches/ | the decks, their measurement files, the two fixtures and the step-limit source |
-| signoff/ | the two configurations, the locked limits copies, the crossings configuration and the pending list |
+| signoff/ | the two configurations, the locked limits copies, the crossings and plots configurations and the pending list |
 | tests/ | known-answer tests of the measurement files; cases/ holds their inputs; faults/ the planted faults |
-| doc/ | design notes, the design review and the layout plot |
+| plots/ | the datasheet plot decks, their gnuplot scripts and the Tcl driver behind `make plots` |
+| doc/ | design notes, the design review, the layout plot and the datasheet plots (plots/) |
