@@ -3,7 +3,7 @@
 # corner.
 load "plots/style.gp"
 set output outfile
-set title sprintf("Enable, EN rises at 20 us in 10 ns, VIN 1.8 V, 100 pF, %s", corner)
+set title sprintf("Enable, EN rises at 20 us in 10 ns, 100 pF, %s", corner)
 set xlabel "time (us)"
 set ylabel "voltage (V)"
 set xrange [15:45]

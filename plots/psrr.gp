@@ -3,7 +3,7 @@
 # corner.
 load "plots/style.gp"
 set output outfile
-set title sprintf("PSRR, VIN 1.8 V, 100 pF, %s", corner)
+set title sprintf("PSRR, 100 pF, %s", corner)
 set logscale x
 set xrange [10:1e8]
 set format x "%.0s%c"
