@@ -8,7 +8,7 @@ CROSSING_BENCHES := dc dropout iq stability startup booster enable loadstep
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit layout plot plots model-plot signoff lock clean crossings
+.PHONY: sim test unit layout plot plots profile signoff lock clean crossings
 
 # load step at tt, regulator and baseline
 sim:
@@ -21,6 +21,7 @@ test: unit layout signoff
 
 unit:
 	tclsh tests/run_tests.tcl
+	tclsh tests/model_fit.tcl
 
 # control core from the kit's device generators
 layout: build/gds/kildo_core.gds
@@ -39,19 +40,16 @@ PYTHON_EXE ?= python3
 plot: build/gds/kildo_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/kildo_core_layout.png
 
-# the datasheet's typical curves in doc/plots, simulated through
-# signoff/plots/kildo_plots.toml on the extracted core, outside CI
-GNUPLOT_INSTALL = command -v gnuplot > /dev/null || (apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox)
-
+# the datasheet's curves in doc/plots, on the extracted core, outside CI
 plots: layout
-	@$(GNUPLOT_INSTALL)
+	@command -v gnuplot > /dev/null || (apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox)
 	tclsh plots/plots.tcl curves
 
-# the Verilog-A model against the transistors on the load step, from the model
-# bench of signoff/kildo.toml; plots will depend on it once that bench exists
-model-plot: layout
-	@$(GNUPLOT_INSTALL)
-	tclsh plots/plots.tcl model
+# the chip's load profiles on the model fitted at tt and ss_hot, outside CI
+profile: layout | build
+	signoff sim signoff/kildo.toml model --corner tt,ss_hot --samples 0
+	@status=0; tclsh model/profile.tcl tt ss_hot > build/profile.log 2>&1 || status=$$?; \
+	  cat build/profile.log; exit $$status
 
 # each configuration whole; OPEN passes only because everything open is listed
 signoff: | build

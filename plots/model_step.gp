@@ -1,7 +1,4 @@
 # Kildo plot: the Verilog-A model against the transistors on the load step
-# Expects datafile (time in s, transistor VOUT and model VOUT in V), outfile and
-# corner. A record that spans both edges of the load step (10 us and 30 us) is
-# drawn as two panels like loadstep.gp; any other record in one panel.
 load "plots/style.gp"
 set output outfile
 stats datafile using 1 nooutput name "t"

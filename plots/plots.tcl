@@ -1,16 +1,5 @@
 #!/usr/bin/env tclsh
 # Kildo datasheet plots
-#
-#   tclsh plots/plots.tcl curves    the typical curves (make plots)
-#   tclsh plots/plots.tcl draw      the same PNGs again from build/plots, no simulation
-#   tclsh plots/plots.tcl model     the Verilog-A model against the transistors (make model-plot)
-#
-# Run from the project's root, after make layout. Each group of plot benches is
-# one `signoff sim` of signoff/plots/kildo_plots.toml, so the corners, models
-# and the extracted core are signoff's own; -j 2 keeps two ngspice runs at
-# most. The benches write their waveforms with wrdata into their run folders;
-# this script copies them to build/plots/data and draws doc/plots/*.png with
-# the gnuplot scripts beside it.
 
 set config signoff/plots/kildo_plots.toml
 set limits signoff/kildo.limits.toml
@@ -211,11 +200,7 @@ proc draw_curves {} {
     puts "== figures of the plot decks in $work/figures.txt"
 }
 
-# ---------------------------------------------------------------------------
-# The seventh curve: the Verilog-A model against the transistors on the load
-# step. The model bench of signoff/kildo.toml leaves, in each corner's run
-# folder, model_step.dat: time in s, transistor VOUT and model VOUT in V.
-# Until that bench exists this fails on its own, and make plots does not call it.
+# Draw the model against the transistors from the model bench's model_step.dat
 proc model {} {
     global model_config model_out model_corners limits work
     set corners [read_corners $limits]
@@ -231,7 +216,6 @@ proc model {} {
             datafile $data corner [corner_words $corners $corner 1]] model_step_$corner.png
     }
 }
-# ---------------------------------------------------------------------------
 
 set what [expr {$argc > 0 ? [lindex $argv 0] : "curves"}]
 if {![file exists build/gds/kildo_core.gds]} {
@@ -242,8 +226,8 @@ if {[auto_execok gnuplot] eq ""} {
 }
 file mkdir $pngdir
 switch -- $what {
-    curves { simulate_curves; draw_curves }
+    curves { simulate_curves; draw_curves; model }
     draw { draw_curves }
     model { model }
-    default { fail "usage: tclsh plots/plots.tcl ?curves|draw|model?" }
+    default { fail "unknown plot group $what: curves, draw or model" }
 }

@@ -1,0 +1,27 @@
+* Kildo load step on the transistors for the model
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/blocks/kildo_ldo.spice
+.include @ROOT@/benches/pins.spice
+.include @ROOT@/benches/edge_clock.spice
+.param cload=100p light=100u heavy=10m
+
+vvin vin 0 {vdd}
+xpins vin 0 vref ibias kildo_pins
+xdut vin 0 vout vref ibias vin kildo_ldo
+iload vout 0 PWL(0 {light} 10u {light} 10.1u {heavy} 30u {heavy} 30.1u {light})
+cload vout 0 {cload}
+
+* step at most 1 ns for the 500 ns from each edge
+xclock1 0 edge_clock td=10u
+xclock2 0 edge_clock td=30u
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(vout)
+tran 10n 50u
+.include step.meas
+.endc
+.end

@@ -1,0 +1,181 @@
+#!/usr/bin/env tclsh
+# Known-answer tests of the model fitting
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. model fit.tcl]
+
+set failures 0
+set passes 0
+
+proc check {name condition {detail ""}} {
+    global failures passes
+    if {$condition} {
+        incr passes
+        puts "pass $name"
+    } else {
+        incr failures
+        puts "FAIL $name $detail"
+    }
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+proc fails {script} {
+    return [catch {uplevel 1 $script}]
+}
+
+# write a scratch file
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_fit_[pid]]
+file mkdir $scratch
+proc scratch_file {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# tables and values
+set rows [fit::table [scratch_file table " x y\n 1 2\n 3 4\n"] 2]
+check table_rows [expr {$rows eq {{1.0 2.0} {3.0 4.0}}}] $rows
+check table_missing [fails {fit::table [file join $scratch absent]}]
+check table_garbled [fails {fit::table [scratch_file garbled " x y\n 1 nan_here\n"]}]
+check table_short_row [fails {fit::table [scratch_file short " x y\n 1 2\n 3\n"] 2}]
+check table_empty [fails {fit::table [scratch_file empty " x y\n"]}]
+set values [fit::values [scratch_file values "a = 1.5\nb = -2e-3\n"]]
+check values_read [expr {[fit::value $values b] == -2e-3}]
+check values_absent [fails {fit::value $values c}]
+check values_garbled [fails {fit::values [scratch_file bad "a = one\n"]}]
+
+# interpolation and resampling, against a known line
+set line {{0 0} {1 10} {3 30}}
+check interpolate_mid [near [fit::interpolate $line 2] 20 1e-9]
+check interpolate_clamp [expr {[fit::interpolate $line 5] == 30}]
+check resample [expr {[fit::resample $line {0.5 1 2.5 4}] eq {5.0 10 25.0 30}}] [fit::resample $line {0.5 1 2.5 4}]
+
+# straight line, both slopes
+lassign [fit::line {0 1 2} {1 3 5}] slope intercept
+check line_rising [expr {[near $slope 2 1e-9] && [near $intercept 1 1e-9]}]
+lassign [fit::line {0 1 2} {5 3 1}] slope intercept
+check line_falling [expr {[near $slope -2 1e-9] && [near $intercept 5 1e-9]}]
+check line_one_point [fails {fit::line {1} {2}}]
+
+# simplex on a shifted bowl
+proc bowl {point} {
+    lassign $point x y
+    return [expr {($x - 3) ** 2 + 10 * ($y + 1) ** 2}]
+}
+lassign [fit::simplex bowl {0 0} {1 1}] point cost
+check simplex_bowl [expr {[near [lindex $point 0] 3 1e-3] && [near [lindex $point 1] -1 1e-3]}] $point
+
+# amplifier: tanh outputs from a known gain, rest, scale and down limit
+set known [dict create mirror_gain 2.0 vk 0.04 up_max 1.0 down_max 80e-6]
+set extras {0 5e-6 10e-6 20e-6 40e-6}
+set inputs {}
+foreach extra $extras {
+    set rows {}
+    for {set step -30} {$step <= 30} {incr step} {
+        set vd [expr {$step * 0.01}]
+        lassign [fit::sides $known $vd [expr {0.5e-6 + $extra}]] up down
+        lappend rows [list $vd [expr {$up - $down}] [expr {0.3 - 0.04 * log((0.5e-6 + $extra) / 0.5e-6)}]]
+    }
+    lappend inputs $rows
+}
+set amplifier [fit::amplifier $extras $inputs]
+check amplifier_gain [near [dict get $amplifier mirror_gain] 2.0 0.01] [dict get $amplifier mirror_gain]
+check amplifier_rest [near [dict get $amplifier tail_rest] 0.5e-6 0.02] [dict get $amplifier tail_rest]
+check amplifier_scale [near [dict get $amplifier vk] 0.04 0.05] [dict get $amplifier vk]
+check amplifier_down_limit [near [dict get $amplifier down_max] 80e-6 0.05] [dict get $amplifier down_max]
+check amplifier_up_free [expr {[dict get $amplifier up_max] == 1.0}]
+check tail_slope [near [fit::tail_slope $extras $inputs 0.5e-6] 0.04 0.01]
+set flat [lrepeat 5 [lrepeat 61 {0 0 0.3}]]
+check amplifier_dead [fails {fit::amplifier $extras $flat}]
+
+# output resistance: currents from known Early voltages, crossing both ways
+set rows {}
+for {set k 0} {$k <= 80} {incr k} {
+    set gate [expr {0.1 + 0.02 * $k}]
+    set up [expr {0.5e-6 * (1 + (1.8 - $gate) / 30.0)}]
+    set down [expr {0.5e-6 * (1 + $gate / 15.0)}]
+    lappend rows [list $gate [expr {$up - $down}]]
+}
+set early [fit::early $rows 1.8 2.0 0.5e-6]
+check early_up [near [dict get $early va_up] 30 0.02] [dict get $early va_up]
+check early_down [near [dict get $early va_down] 15 0.02] [dict get $early va_down]
+set reversed {}
+foreach row $rows {
+    lappend reversed [list [lindex $row 0] [expr {-[lindex $row 1]}]]
+}
+check early_wrong_sign [fails {fit::early $reversed 1.8 2.0 0.5e-6}]
+
+# booster: waveforms from known parameters come back
+set times {}
+for {set t 0} {$t < 200e-9} {set t [expr {$t + 2e-9}]} {
+    lappend times $t
+}
+for {} {$t <= 3e-6} {set t [expr {$t + 20e-9}]} {
+    lappend times $t
+}
+set deltas {0.03 0.1 0.15 0.2 0.25}
+set truth {30.0 0.14 0.04 0.8e-6 20e-9}
+set waves {}
+foreach delta $deltas {
+    lappend waves [fit::booster_response $truth $delta 20e-9 $times]
+}
+set booster [fit::booster $deltas 20e-9 $times $waves]
+check booster_cap [near [dict get $booster cap] 30e-6 0.05] [dict get $booster cap]
+check booster_on [near [dict get $booster on] 0.14 0.05] [dict get $booster on]
+check booster_tau [near [dict get $booster tau] 0.8e-6 0.05] [dict get $booster tau]
+check booster_charge [near [dict get $booster charge] 20e-9 0.2] [dict get $booster charge]
+set fast [fit::booster_response {30.0 0.14 0.04 0.8e-6 10e-9} 0.2 20e-9 {0 10e-9 20e-9 30e-9}]
+set slow [fit::booster_response {30.0 0.14 0.04 0.8e-6 40e-9} 0.2 20e-9 {0 10e-9 20e-9 30e-9}]
+check booster_lag_order [expr {[lindex $fast end] > [lindex $slow end]}]
+
+# pass device: points from known EKV parameters come back
+set truth {1e-3 0.7 1.9 0.5 0.4 0.03}
+set ut 0.02585
+set rows {}
+foreach vsd {0.05 0.2 0.35 0.5 0.65} {
+    for {set k 0} {$k < 66} {incr k} {
+        set vsg [expr {0.3 + 0.02 * $k}]
+        lappend rows [list $vsg [fit::pass_current $truth $ut $vsg $vsd] $vsd]
+    }
+}
+set pass [fit::pass $ut $rows]
+check pass_rms [expr {[dict get $pass rms_log] < 0.01}] [dict get $pass rms_log]
+set fitted [list [dict get $pass is_pass] [dict get $pass vth_pass] [dict get $pass n_pass] \
+    [dict get $pass lambda_pass] [dict get $pass theta_pass] [dict get $pass sigma_pass]]
+check pass_current_1ma [near [fit::pass_current $fitted $ut 0.8 0.4] [fit::pass_current $truth $ut 0.8 0.4] 0.02]
+check pass_too_few [fails {fit::pass $ut [lrange $rows 0 5]}]
+
+# mirror lags: events from known lags come back
+set floor 0.25e-6
+set events {}
+foreach depth {-0.15 0.15} boost {30e-6 25e-6} {
+    set times {}
+    set ups {}
+    set downs {}
+    for {set t 0} {$t < 400e-9} {set t [expr {$t + 1e-9}]} {
+        lappend times $t
+        set fraction [expr {min($t / 5e-9, 1)}]
+        lassign [fit::sides $known [expr {$fraction * $depth}] [expr {0.5e-6 + $fraction * $boost}]] up down
+        lappend ups $up
+        lappend downs $down
+    }
+    set up [fit::lag_response 2e-12 0.8 $floor [lindex $ups 0] $ups $times]
+    set down [fit::lag_response 5e-13 0.9 $floor [lindex $downs 0] $downs $times]
+    set measured {}
+    foreach u $up d $down {
+        lappend measured [expr {$u - $d}]
+    }
+    lappend events [list $times $measured $ups $downs]
+}
+set lags [fit::mirror $events $floor]
+check mirror_fit [expr {[dict get $lags lag_rms] < 0.01}] [dict get $lags lag_rms]
+
+file delete -force $scratch
+puts "$passes passed, $failures failed"
+exit [expr {$failures > 0}]
