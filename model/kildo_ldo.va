@@ -8,7 +8,8 @@ module kildo_ldo(VIN, VSS, VOUT, VREF, IBIAS, EN);
     electrical VIN, VSS, VOUT, VREF, IBIAS, EN;
     electrical gate, miller, fb, source, sense_rise, sense_dip, boost_rise, boost_dip, pull_up, pull_down;
 
-    // bias pin and standing currents
+    // bias pin and standing currents; nbias, vsat and g_disable are not
+    // fitted, because no row of the model bench depends on them
     parameter real ibias_nom = 200e-9 from (0:inf);
     parameter real vbias = 0.5;
     parameter real nbias = 1.4 from (0:inf);
