@@ -11,7 +11,7 @@ vref ref 0 0.6 ac 0
 vdiff fb ref 0 ac 0 PWL(0 0 1u 0 1.005u -0.15 1.5u -0.15 1.505u 0 3u 0 3.005u 0.15 3.5u 0.15 3.505u 0)
 vgate gate 0 0.9 ac 0
 vout out 0 1.2 ac 0
-iextra tail 0 0
+iextra tail 0 0 ac 0
 iboost tail 0 PWL(0 0 1u 0 1.005u 30u 1.5u 30u 1.505u 0 3u 0 3.005u 25u 3.5u 25u 3.505u 0)
 xamp vin 0 vin ref fb ibias out gate out tail kildo_core
 
@@ -43,7 +43,7 @@ wrdata amp_out i(vgate)
 * time with a tail step as a booster gives
 alter @iextra[dc] = 0
 tran 1n 4.5u 0.9u 1n
-wrdata amp_step i(vgate)
+wrdata amp_step i(vgate) v(tail)
 
 * Miller network at 10 kHz and 10 MHz, with the VSNS load
 alter vout ac = 1
@@ -65,5 +65,11 @@ alter vdiff ac = 0
 alter vref ac = 1
 ac lin 1 1e6 1e6
 wrdata ref_pin i(vref)
+alter vref ac = 0
+
+* TAIL node at rest, driven by a current
+alter @iextra[acmag] = 1
+ac lin 1 1e7 1e7
+wrdata tail_pin v(tail)
 .endc
 .end

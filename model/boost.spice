@@ -2,9 +2,9 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/pins.spice
-.param tail_v=0.226
+.param tail_v=@TAIL_V@
 
-* pair held off, TAIL held at the slow corner's resting voltage, VSNS stepped
+* pair held off, TAIL held, VSNS stepped
 vsupply vin 0 {vdd}
 xpins vin 0 ref_unused ibias kildo_pins
 vpair_off pair_off 0 0
@@ -32,6 +32,6 @@ option numdgt=8
 save i(vtail)
 tran 10n 101u 0 1n
 let tail_i = -i(vtail)
-wrdata boost_tail tail_i
+wrdata @TAIL_FILE@ tail_i
 .endc
 .end

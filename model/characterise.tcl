@@ -65,13 +65,19 @@ set spiceinit [open .spiceinit w]
 puts $spiceinit "set num_threads=1\nset ngbehavior=hsa"
 close $spiceinit
 set substitutions [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root]
-foreach deck {amp pass boost step} {
+foreach deck {amp pass step} {
     instantiate [file join $root model $deck.spice] $deck.sp $substitutions
 }
+set boost_high 0.226
+set boost_low 0.12
+instantiate [file join $root model boost.spice] boost.sp [concat $substitutions \
+    [list @TAIL_V@ $boost_high @TAIL_FILE@ boost_tail]]
+instantiate [file join $root model boost.spice] boost_low.sp [concat $substitutions \
+    [list @TAIL_V@ $boost_low @TAIL_FILE@ boost_tail_low]]
 instantiate [file join $root model step.meas] step.meas $substitutions
 
 # Simulate the blocks and the transistors' load step
-simulate {boost amp step pass}
+simulate {boost boost_low amp step pass}
 
 # Fit the amplifier
 set extras {0 5e-6 10e-6 20e-6 40e-6}
@@ -83,16 +89,27 @@ set amplifier [fit::amplifier $extras $inputs]
 set gain [dict get $amplifier mirror_gain]
 set rest [dict get $amplifier tail_rest]
 set amplifier [dict merge $amplifier [fit::early [fit::table amp_out 2] $vdd $gain $rest]]
-set rows [fit::table amp_step 2]
+puts "fitting the pair"
+set pair_fit [fit::pair $ut 0.6 $extras $inputs $rest]
+foreach name {is_pair vt_pair n_pair} {
+    dict set amplifier $name [dict get $pair_fit $name]
+}
+
+# Fit the mirror lags to the output after the input and tail steps, with the
+# pair's common source as simulated
+set rows [fit::table amp_step 3]
 set events {}
-foreach start {1e-6 3e-6} depth {-0.15 0.15} boost {30e-6 25e-6} {
+foreach start {1e-6 3e-6} depth {-0.15 0.15} {
     set times {}
-    set ups {}
-    set downs {}
     for {set t $start} {$t < $start + 400e-9} {set t [expr {$t + 1e-9}]} {
         lappend times $t
+    }
+    set sources [fit::resample [lmap row $rows {list [lindex $row 0] [lindex $row 2]}] $times]
+    set ups {}
+    set downs {}
+    foreach t $times source $sources {
         set fraction [expr {min(($t - $start) / 5e-9, 1)}]
-        lassign [fit::sides $amplifier [expr {$fraction * $depth}] [expr {$rest + $fraction * $boost}]] up down
+        lassign [fit::sides $amplifier $ut 0.6 [expr {0.6 + $fraction * $depth}] $source] up down
         lappend ups $up
         lappend downs $down
     }
@@ -103,11 +120,12 @@ set lags [fit::mirror $events [expr {0.5 * $rest}]]
 foreach name {lag_up lag_up_power lag_down lag_down_power} {
     dict set amplifier $name [dict get $lags $name]
 }
+
+# Take the supply current less what the model's own branches draw at rest
 set operating [fit::values amp_op.txt]
-dict set amplifier tail_slope [fit::tail_slope $extras $inputs $rest]
-dict set amplifier vgs_rest [expr {0.6 + 0.5 * [dict get $amplifier vk] * log(2) - [fit::value $operating tail_v]}]
-dict set amplifier iq_core [fit::value $operating supply_i]
+dict set amplifier iq_core [expr {max([fit::value $operating supply_i] - $rest * (1 + $gain / 2), 0)}]
 dict set amplifier vbias [fit::value $operating ibias_v]
+dict set amplifier tail_at_rest [fit::value $operating tail_v]
 
 # Take the Miller network and the pin capacitances
 set omega_low [expr {2 * acos(-1) * 1e4}]
@@ -127,6 +145,9 @@ set c_fb [expr {abs($imag) / $omega_mid}]
 lassign [lindex [fit::table ref_pin 3] 0] - - imag
 dict set network c_pair $c_fb
 dict set network c_ref [expr {max(abs($imag) / $omega_mid - 2 * $c_fb, 0)}]
+lassign [lindex [fit::table tail_pin 3] 0] - real imag
+set tail_total [expr {abs($imag / ($real * $real + $imag * $imag)) / $omega_high}]
+dict set network c_tail [expr {max($tail_total - 2 * $c_fb, 0)}]
 
 # Take the pass device's capacitances and fit its current
 set omega_pass [expr {2 * acos(-1) * 1e5}]
@@ -167,19 +188,41 @@ dict set network c_ff $c_ff
 dict set network c_shunt [expr {$c_ff * (1 - $ac_ratio) / $ac_ratio}]
 
 # Fit each booster on its five steps, 20 ns edges every 10 us from 5 us
-set tail [fit::table boost_tail 2]
-set booster_rest 0.0
-set count 0
-foreach row $tail {
-    if {[lindex $row 0] >= 4e-6 && [lindex $row 0] < 5e-6} {
-        set booster_rest [expr {$booster_rest + [lindex $row 1]}]
-        incr count
+proc rest_level {rows} {
+    set sum 0.0
+    set count 0
+    foreach row $rows {
+        if {[lindex $row 0] >= 4e-6 && [lindex $row 0] < 5e-6} {
+            set sum [expr {$sum + [lindex $row 1]}]
+            incr count
+        }
     }
+    if {$count == 0} {
+        fail "booster run holds no rest before its first step"
+    }
+    return [expr {$sum / $count}]
 }
-if {$count == 0} {
-    fail "booster run holds no rest before its first step"
+proc peak {rows start} {
+    set peak -1.0
+    foreach row $rows {
+        if {[lindex $row 0] >= $start && [lindex $row 0] < $start + 2e-6} {
+            set peak [expr {max($peak, [lindex $row 1])}]
+        }
+    }
+    return $peak
 }
-set booster_rest [expr {$booster_rest / $count}]
+set tail [fit::table boost_tail 2]
+set tail_low [fit::table boost_tail_low 2]
+set booster_rest [rest_level $tail]
+
+# Scale the sinks to TAIL from the 250 mV steps and the rest, at two TAIL voltages
+set rest_low [rest_level $tail_low]
+set sinks [dict create sink_rest [fit::sink_scale $boost_low $boost_high [expr {$rest_low / $booster_rest}]]]
+foreach side {rise dip} start {85e-6 95e-6} {
+    set ratio [expr {([peak $tail_low $start] - $rest_low) / ([peak $tail $start] - $booster_rest)}]
+    dict set sinks sink_$side [fit::sink_scale $boost_low $boost_high $ratio]
+}
+dict set sinks tail_held $boost_high
 set times {}
 for {set t 0} {$t < 200e-9} {set t [expr {$t + 2e-9}]} {
     lappend times $t
@@ -215,7 +258,7 @@ foreach side {rise dip} {
 
 # Write the model card
 set card [dict create]
-foreach source [list $amplifier $network] {
+foreach source [list $amplifier $network $sinks] {
     set card [dict merge $card $source]
 }
 foreach name {is_pass vth_pass n_pass lambda_pass theta_pass sigma_pass} {
@@ -271,6 +314,7 @@ close $handle
 dict for {name value} $card {
     puts "param_$name = [format %.6g $value]"
 }
+puts "fit_pair_rms_log = [format %.4g [dict get $pair_fit rms_log]]"
 puts "fit_lag_rms = [format %.4g [dict get $lags lag_rms]]"
 puts "fit_pass_rms_log = [format %.4g [dict get $pass rms_log]]"
 puts "fit_rise_rms_ua = [format %.4g [dict get $boosters rise_rms_ua]]"

@@ -181,7 +181,7 @@ proc fit::blend {centroid other factor} {
 }
 
 # Amplifier: mirror gain, resting tail and output limits from the saturated
-# output currents; the tanh scale from the slope at balance
+# output currents
 proc fit::amplifier {extras inputs} {
     set ups {}; set downs {}
     foreach extra $extras rows $inputs {
@@ -208,41 +208,80 @@ proc fit::amplifier {extras inputs} {
         }
     }
 
-    # slope at balance on the second tail
-    set rows [lindex $inputs 1]
-    set slope [expr {([fit::interpolate $rows 0.01] - [fit::interpolate $rows -0.01]) / 0.02}]
-    if {$slope <= 0} {
-        error "amplifier slope at balance is not positive"
-    }
-    set scale [expr {$gain * ($rest + [lindex $extras 1]) / $slope}]
     return [dict create mirror_gain $gain tail_rest $rest up_max [lindex $limits 0] \
-        down_max [lindex $limits 1] vk $scale]
+        down_max [lindex $limits 1]]
 }
 
-# Amplifier sides' currents (A) at a pair input and tail, in the model's form
-proc fit::sides {amplifier vd tail} {
-    set share [expr {0.5 * (1 + tanh($vd / [dict get $amplifier vk]))}]
+# Pair device current (A) in the model's EKV form, gate and source to ground
+proc fit::pair_current {pair ut gate source} {
+    lassign $pair is vt n
+    set q [fit::softplus [expr {(($gate - $vt) / $n - $source) / (2 * $ut)}]]
+    return [expr {$is * $q * $q}]
+}
+
+proc fit::pair_cost {ut points point} {
+    lassign $point log_is vt log_n
+    set pair [list [expr {exp($log_is)}] $vt [expr {exp($log_n)}]]
+    set cost 0.0
+    foreach {reference feedback source total} $points {
+        set model [expr {[fit::pair_current $pair $ut $reference $source] + [fit::pair_current $pair $ut $feedback $source]}]
+        if {$model <= 0} {
+            return 1e30
+        }
+        set cost [expr {$cost + log($model / $total) ** 2}]
+    }
+    return $cost
+}
+
+# Pair: EKV parameters from the common source voltage that carries each known
+# tail at each input; rows are {vd output source} with REF at reference
+proc fit::pair {ut reference extras inputs rest} {
+    set points {}
+    foreach extra $extras rows $inputs {
+        foreach row $rows {
+            lassign $row vd - source
+            lappend points $reference [expr {$reference + $vd}] $source [expr {$rest + $extra}]
+        }
+    }
+    set start [list [expr {log(1e-6)}] 0.4 [expr {log(1.3)}]]
+    set steps {1.0 0.05 0.1}
+    set cost [list fit::pair_cost $ut $points]
+    lassign [fit::simplex $cost $start $steps 600] point error
+    lassign [fit::simplex $cost $point $steps 600] point error
+    lassign $point log_is vt log_n
+    return [dict create is_pair [expr {exp($log_is)}] vt_pair $vt n_pair [expr {exp($log_n)}] \
+        rms_log [expr {sqrt($error / ([llength $points] / 4))}]]
+}
+
+# Amplifier sides' currents (A) from the pair's gates and common source, in
+# the model's form
+proc fit::sides {amplifier ut reference feedback source} {
+    set pair [list [dict get $amplifier is_pair] [dict get $amplifier vt_pair] [dict get $amplifier n_pair]]
     set result {}
-    foreach fraction [list $share [expr {1 - $share}]] limit {up_max down_max} {
-        set ideal [expr {[dict get $amplifier mirror_gain] * $tail * $fraction}]
+    foreach gate [list $feedback $reference] limit {up_max down_max} {
+        set ideal [expr {[dict get $amplifier mirror_gain] * [fit::pair_current $pair $ut $gate $source]}]
         lappend result [expr {$ideal / pow(1 + pow($ideal / [dict get $amplifier $limit], 4), 0.25)}]
     }
     return $result
 }
 
-# Slope of the pair's common source against the log of its tail, from the
-# source voltage at balance on each tail
-proc fit::tail_slope {extras inputs rest} {
-    set xs {}; set ys {}
-    foreach extra $extras rows $inputs {
-        lappend xs [expr {log(($rest + $extra) / $rest)}]
-        lappend ys [fit::interpolate $rows 0 2]
+# Sink voltage scale of the tail sinks, vs in tanh(V / vs), from the ratio of
+# their currents at a low and a high TAIL voltage
+proc fit::sink_scale {low high ratio} {
+    if {$ratio <= $low / $high || $ratio >= 1} {
+        error "sink current ratio $ratio is outside ([expr {$low / $high}], 1)"
     }
-    lassign [fit::line $xs $ys] slope intercept
-    if {$slope >= 0} {
-        error "pair source does not fall as its tail grows"
+    set small 1e-3
+    set large 10.0
+    for {set k 0} {$k < 100} {incr k} {
+        set scale [expr {sqrt($small * $large)}]
+        if {tanh($low / $scale) / tanh($high / $scale) > $ratio} {
+            set small $scale
+        } else {
+            set large $scale
+        }
     }
-    return [expr {-$slope}]
+    return [expr {sqrt($small * $large)}]
 }
 
 # Amplifier output resistance split between its two mirrors, from the output

@@ -6,7 +6,7 @@
 module kildo_ldo(VIN, VSS, VOUT, VREF, IBIAS, EN);
     inout VIN, VSS, VOUT, VREF, IBIAS, EN;
     electrical VIN, VSS, VOUT, VREF, IBIAS, EN;
-    electrical gate, miller, fb, source, sense_rise, sense_dip, boost_rise, boost_dip, pull_up, pull_down;
+    electrical gate, miller, fb, common, sense_rise, sense_dip, boost_rise, boost_dip, pull_up, pull_down;
 
     // bias pin and standing currents; nbias, vsat and g_disable are not
     // fitted, because no row of the model bench depends on them
@@ -18,7 +18,15 @@ module kildo_ldo(VIN, VSS, VOUT, VREF, IBIAS, EN);
 
     // error amplifier
     parameter real mirror_gain = 2 from (0:inf);
-    parameter real vk = 0.07 from (0:inf);
+    parameter real is_pair = 1e-6 from (0:inf);
+    parameter real vt_pair = 0.4;
+    parameter real n_pair = 1.3 from (0:inf);
+    parameter real c_tail = 1e-12 from [0:inf);
+    parameter real tail_at_rest = 0.3 from (0:inf);
+    parameter real tail_held = 0.226 from (0:inf);
+    parameter real sink_rest = 0.05 from (0:inf);
+    parameter real sink_rise = 0.05 from (0:inf);
+    parameter real sink_dip = 0.05 from (0:inf);
     parameter real va_up = 20 from (0:inf);
     parameter real va_down = 20 from (0:inf);
     parameter real vsat = 0.1 from (0:inf);
@@ -30,8 +38,6 @@ module kildo_ldo(VIN, VSS, VOUT, VREF, IBIAS, EN);
     parameter real lag_down_power = 0.5 from [0:inf);
     parameter real c_amp = 0.1e-12 from [0:inf);
     parameter real g_disable = 50e-6 from [0:inf);
-    parameter real vgs_rest = 0.3;
-    parameter real tail_slope = 0.05 from [0:inf);
 
     // boosters
     parameter real rise_cap = 25e-6 from [0:inf);
@@ -71,9 +77,18 @@ module kildo_ldo(VIN, VSS, VOUT, VREF, IBIAS, EN);
     parameter real c_pair = 0.3e-12 from [0:inf);
     parameter real c_ref = 1.5e-12 from [0:inf);
 
-    real ut, vin, en, ib_ratio, vd, tail, fb_share, up, down;
+    real ut, vin, en, ib_ratio, common_v, i_ref, i_fb, up, down;
     real x_rise, x_dip, rise_target, dip_target, tau_up, tau_down;
     real vsg, vsd, vsd_fit, vp, qf, qr, ipass;
+
+    analog function real pair;
+        input gate, source, is, vt, n, ut;
+        real gate, source, is, vt, n, ut, q;
+        begin
+            q = softplus(((gate - vt) / n - source) / (2 * ut));
+            pair = is * q * q;
+        end
+    endfunction
 
     analog function real softplus;
         input x;
@@ -114,15 +129,22 @@ module kildo_ldo(VIN, VSS, VOUT, VREF, IBIAS, EN);
         I(boost_dip, VSS) <+ (V(boost_dip, VSS) - dip_target) * (max(V(boost_dip, VSS), 0) + fold_floor) / charge_dip;
         I(boost_dip, VSS) <+ ddt(V(boost_dip, VSS));
 
-        // tail
-        tail = en * (tail_rest * ib_ratio + 1e-6 * max(V(boost_rise, VSS), 0) + 1e-6 * max(V(boost_dip, VSS), 0));
+        // tail sinks, each losing current as TAIL nears ground
+        common_v = V(common, VSS);
+        I(common, VSS) <+ en * tail_rest * ib_ratio * tanh(max(common_v, 0) / sink_rest) / tanh(tail_at_rest / sink_rest);
+        I(common, VSS) <+ en * 1e-6 * max(V(boost_rise, VSS), 0) * tanh(max(common_v, 0) / sink_rise) / tanh(tail_held / sink_rise);
+        I(common, VSS) <+ en * 1e-6 * max(V(boost_dip, VSS), 0) * tanh(max(common_v, 0) / sink_dip) / tanh(tail_held / sink_dip);
+        I(common, VSS) <+ ddt(c_tail * common_v) + 1e-9 * common_v;
+
+        // pair, drawing the tail from the supply through its loads
+        i_ref = pair(V(VREF, VSS), common_v, is_pair, vt_pair, n_pair, ut);
+        i_fb = pair(V(fb, VSS), common_v, is_pair, vt_pair, n_pair, ut);
+        I(VIN, common) <+ i_ref + i_fb;
 
         // transconductor, tail-limited, each side settling through its mirrors
-        vd = V(fb, VSS) - V(VREF, VSS);
-        fb_share = 0.5 * (1 + tanh(vd / vk));
-        up = mirror_gain * tail * fb_share;
+        up = mirror_gain * i_fb;
         up = up / pow(1 + pow(up / up_max, 4), 0.25) * (1 + V(VIN, gate) / va_up) * tanh(max(V(VIN, gate), 0) / vsat);
-        down = mirror_gain * tail * (1 - fb_share);
+        down = mirror_gain * i_ref;
         down = down / pow(1 + pow(down / down_max, 4), 0.25) * (1 + V(gate, VSS) / va_down) * tanh(max(V(gate, VSS), 0) / vsat);
         tau_up = lag_up * pow(1e-6 * max(V(pull_up, VSS), 0) + 0.5 * tail_rest, -lag_up_power);
         tau_down = lag_down * pow(1e-6 * max(V(pull_down, VSS), 0) + 0.5 * tail_rest, -lag_down_power);
@@ -158,11 +180,9 @@ module kildo_ldo(VIN, VSS, VOUT, VREF, IBIAS, EN);
         I(VOUT, fb) <+ V(VOUT, fb) / r_upper + ddt(c_ff * V(VOUT, fb));
         I(fb, VSS) <+ V(fb, VSS) / r_lower + ddt(c_shunt * V(fb, VSS));
 
-        // pair's common source, which kicks REF and FB through the gates as the tail moves
-        V(source, VSS) <+ 0.5 * (V(VREF, VSS) + V(fb, VSS)) + 0.5 * vk * ln(2 * cosh(vd / vk))
-            - vgs_rest - tail_slope * ln((tail + 1e-12) / (tail_rest * ib_ratio + 1e-12));
-        I(VREF, source) <+ ddt(c_pair * V(VREF, source));
-        I(fb, source) <+ ddt(c_pair * V(fb, source));
+        // gate capacitance of the pair, which kicks REF and FB as the tail moves
+        I(VREF, common) <+ ddt(c_pair * V(VREF, common));
+        I(fb, common) <+ ddt(c_pair * V(fb, common));
 
         // reference pin
         I(VREF, VSS) <+ ddt(c_ref * V(VREF, VSS));

@@ -71,28 +71,57 @@ proc bowl {point} {
 lassign [fit::simplex bowl {0 0} {1 1}] point cost
 check simplex_bowl [expr {[near [lindex $point 0] 3 1e-3] && [near [lindex $point 1] -1 1e-3]}] $point
 
-# amplifier: tanh outputs from a known gain, rest, scale and down limit
-set known [dict create mirror_gain 2.0 vk 0.04 up_max 1.0 down_max 80e-6]
+# amplifier: outputs of a known pair, gain and down limit, each tail
+# balanced by bisection on the common source
+set known [dict create mirror_gain 2.0 up_max 1.0 down_max 80e-6 is_pair 1.3e-5 vt_pair 0.35 n_pair 1.3]
+set ut 0.02585
+proc balance {amplifier ut reference feedback total} {
+    set pair [list [dict get $amplifier is_pair] [dict get $amplifier vt_pair] [dict get $amplifier n_pair]]
+    set low -1.0
+    set high 1.0
+    for {set k 0} {$k < 80} {incr k} {
+        set source [expr {0.5 * ($low + $high)}]
+        set current [expr {[fit::pair_current $pair $ut $reference $source] + [fit::pair_current $pair $ut $feedback $source]}]
+        if {$current > $total} {
+            set low $source
+        } else {
+            set high $source
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
 set extras {0 5e-6 10e-6 20e-6 40e-6}
 set inputs {}
 foreach extra $extras {
     set rows {}
     for {set step -30} {$step <= 30} {incr step} {
         set vd [expr {$step * 0.01}]
-        lassign [fit::sides $known $vd [expr {0.5e-6 + $extra}]] up down
-        lappend rows [list $vd [expr {$up - $down}] [expr {0.3 - 0.04 * log((0.5e-6 + $extra) / 0.5e-6)}]]
+        set source [balance $known $ut 0.6 [expr {0.6 + $vd}] [expr {0.5e-6 + $extra}]]
+        lassign [fit::sides $known $ut 0.6 [expr {0.6 + $vd}] $source] up down
+        lappend rows [list $vd [expr {$up - $down}] $source]
     }
     lappend inputs $rows
 }
 set amplifier [fit::amplifier $extras $inputs]
 check amplifier_gain [near [dict get $amplifier mirror_gain] 2.0 0.01] [dict get $amplifier mirror_gain]
 check amplifier_rest [near [dict get $amplifier tail_rest] 0.5e-6 0.02] [dict get $amplifier tail_rest]
-check amplifier_scale [near [dict get $amplifier vk] 0.04 0.05] [dict get $amplifier vk]
 check amplifier_down_limit [near [dict get $amplifier down_max] 80e-6 0.05] [dict get $amplifier down_max]
 check amplifier_up_free [expr {[dict get $amplifier up_max] == 1.0}]
-check tail_slope [near [fit::tail_slope $extras $inputs 0.5e-6] 0.04 0.01]
 set flat [lrepeat 5 [lrepeat 61 {0 0 0.3}]]
 check amplifier_dead [fails {fit::amplifier $extras $flat}]
+set pair [fit::pair $ut 0.6 $extras $inputs 0.5e-6]
+check pair_rms [expr {[dict get $pair rms_log] < 0.01}] [dict get $pair rms_log]
+check pair_threshold [near [dict get $pair vt_pair] 0.35 0.02] [dict get $pair vt_pair]
+check pair_slope [near [dict get $pair n_pair] 1.3 0.02] [dict get $pair n_pair]
+lassign [fit::sides $known $ut 0.6 0.7 0.2] up down
+check sides_order [expr {$up > $down}]
+lassign [fit::sides $known $ut 0.7 0.6 0.2] up down
+check sides_order_swapped [expr {$up < $down}]
+
+# sink scale: a known scale's current ratio comes back; a ratio out of range fails
+set ratio [expr {tanh(0.12 / 0.08) / tanh(0.226 / 0.08)}]
+check sink_scale [near [fit::sink_scale 0.12 0.226 $ratio] 0.08 1e-6]
+check sink_scale_range [fails {fit::sink_scale 0.12 0.226 1.2}]
 
 # output resistance: currents from known Early voltages, crossing both ways
 set rows {}
@@ -136,7 +165,6 @@ check booster_lag_order [expr {[lindex $fast end] > [lindex $slow end]}]
 
 # pass device: points from known EKV parameters come back
 set truth {1e-3 0.7 1.9 0.5 0.4 0.03}
-set ut 0.02585
 set rows {}
 foreach vsd {0.05 0.2 0.35 0.5 0.65} {
     for {set k 0} {$k < 66} {incr k} {
@@ -154,14 +182,15 @@ check pass_too_few [fails {fit::pass $ut [lrange $rows 0 5]}]
 # mirror lags: events from known lags come back
 set floor 0.25e-6
 set events {}
-foreach depth {-0.15 0.15} boost {30e-6 25e-6} {
+foreach depth {-0.15 0.15} {
     set times {}
     set ups {}
     set downs {}
     for {set t 0} {$t < 400e-9} {set t [expr {$t + 1e-9}]} {
         lappend times $t
         set fraction [expr {min($t / 5e-9, 1)}]
-        lassign [fit::sides $known [expr {$fraction * $depth}] [expr {0.5e-6 + $fraction * $boost}]] up down
+        set source [expr {0.3 - 0.18 * (1 - exp(-$t / 8e-9))}]
+        lassign [fit::sides $known $ut 0.6 [expr {0.6 + $fraction * $depth}] $source] up down
         lappend ups $up
         lappend downs $down
     }
