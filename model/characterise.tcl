@@ -219,7 +219,16 @@ set booster_rest [rest_level $tail]
 set rest_low [rest_level $tail_low]
 set sinks [dict create sink_rest [fit::sink_scale $boost_low $boost_high [expr {$rest_low / $booster_rest}]]]
 foreach side {rise dip} start {85e-6 95e-6} {
-    set ratio [expr {([peak $tail_low $start] - $rest_low) / ([peak $tail $start] - $booster_rest)}]
+    set excess [expr {[peak $tail $start] - $booster_rest}]
+
+    # A booster that adds under 0.5 uA has no current of its own to scale, so
+    # its sink takes the resting sink's scale.
+    if {$excess < 0.5e-6} {
+        puts "note: the $side booster adds [format %.3g [expr {1e6 * $excess}]] uA at 250 mV; its sink takes the resting scale"
+        dict set sinks sink_$side [dict get $sinks sink_rest]
+        continue
+    }
+    set ratio [expr {([peak $tail_low $start] - $rest_low) / $excess}]
     dict set sinks sink_$side [fit::sink_scale $boost_low $boost_high $ratio]
 }
 dict set sinks tail_held $boost_high
