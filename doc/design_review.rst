@@ -6,7 +6,7 @@ through it step by step, and the first cut was reviewed the same way (rows 18 to
 26). The table keeps each failing case that held, how the plan or the circuit
 answers it, and the run that covers it. Figures are from
 ``signoff run signoff/kildo.toml`` and ``signoff run signoff/kildo_core.toml``
-at commit ccdc769, on the extracted control core with the pass device and
+at commit a083134, on the extracted control core with the pass device and
 divider as schematic, worst over the five corners unless a corner is named.
 
 .. list-table::
@@ -97,7 +97,8 @@ divider as schematic, worst over the five corners unless a corner is named.
      - The boost_bias_off fault must kill the dip (PMOS) booster.
      - minor
      - Fault table names the PMOS device
-     - the fault is not built yet (listed in signoff/pending)
+     - boost_bias_off returns the PMOS device's filter resistor to VIN; the
+       model row fails with it (row 24)
    * - 12
      - On a falling VIN step both boosters stay off and VOUT follows VIN down.
      - minor (stretch row)
@@ -198,14 +199,16 @@ divider as schematic, worst over the five corners unless a corner is named.
        XDIP hard on.
      - the model stage's planted fault
      - XRP returned to VIN instead of REPP
-     - not built yet: it needs the model row (listed in signoff/pending)
+     - the fault's run of model_undershoot_limit fails as it must; on a copy
+       with the patch the model dips by 417.9 mV at ss_hot and the transistors
+       by 427.5 mV (``signoff sim signoff/kildo.toml model``, a083134)
    * - 25
      - The netlist does not load on the kit's binned ngspice library.
      - integration
      - The IP is specified on the kit's continuous models; the README gives
        the ``.lib`` line
-     - ``make sim`` on a clean clone; the datasheet is not written yet
-       (listed)
+     - ``make sim`` on a clean clone; the README and the datasheet give the
+       ``.lib`` line
    * - 26
      - The load step into 0 pF overshoots by 310 mV at tt.
      - none binding

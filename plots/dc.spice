@@ -1,6 +1,4 @@
 * Kildo plot: VOUT against VIN at three loads
-* The fixture of benches/dc.spice, VIN swept down from 2.0 to 1.3 V, a little
-* wider than the 1.6 to 1.95 V range, at 100 uA, 1 mA and 10 mA.
 .include ../blocks/kildo_ldo.spice
 .include ../benches/pins.spice
 .param vdd=1.8

@@ -1,7 +1,4 @@
 # Kildo plot: dropout voltage against load current at the five corners
-# Expects datadir (dropout_<corner>.dat: load in A, dropout in mV, VOUT at
-# VIN 1.8 V in V), outfile, corners (their names, spaces between) and
-# words_<corner> (each corner's words for the key).
 load "plots/style.gp"
 set output outfile
 set title "Dropout (VIN - VOUT where VOUT is 2% below its value at VIN 1.8 V) against load"

@@ -1,9 +1,5 @@
 * Kildo plot: dropout voltage against load current
-* The definition of benches/dropout.spice (VIN - VOUT where VOUT has fallen 2%
-* below its value at VIN 1.8 V, VIN swept down from 1.8 V) at seven loads from
-* 100 uA to 10 mA. The sweep stops at 1.1 V (the 2% point at 100 uA lies near 1.18 V)
-* and steps 5 mV, because each point of a DC sweep on this netlist takes a gmin
-* stepping.
+* The sweep stops at 1.1 V, because the 2% point at 100 uA lies near 1.18 V.
 .include ../blocks/kildo_ldo.spice
 .include ../benches/pins.spice
 .param vdd=1.8

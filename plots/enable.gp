@@ -1,6 +1,4 @@
 # Kildo plot: enable from shutdown
-# Expects datadir (enable_<load>.dat: time in s, EN and VOUT in V), outfile and
-# corner.
 load "plots/style.gp"
 set output outfile
 set title sprintf("Enable, EN rises at 20 us in 10 ns, 100 pF, %s", corner)

@@ -1,6 +1,4 @@
 * Kildo plot: enable from shutdown
-* The fixture of benches/enable.spice: EN rises at 20 us in 10 ns behind 1 kOhm,
-* into 100 pF and a resistor load of 100 uA or 10 mA at 1.2 V.
 .include ../blocks/kildo_ldo.spice
 .include ../benches/pins.spice
 .include ../benches/edge_clock.spice

@@ -1,6 +1,4 @@
 # Kildo plot: VOUT on the load step beside the baseline, both edges
-# Expects datafile (time in s, VOUT, baseline VOUT in V), outfile and corner
-# (its words for the title).
 load "plots/style.gp"
 set output outfile
 

@@ -1,6 +1,4 @@
 * Kildo plot: load step beside the baseline
-* The conditions of benches/loadstep.spice: 100 uA to 10 mA at 10 us and back
-* at 30 us, 100 ns edges, 100 pF, VIN at the corner's supply.
 .include ../blocks/kildo_ldo.spice
 .include ../benches/kildo_ldo_base.spice
 .include ../benches/pins.spice

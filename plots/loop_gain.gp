@@ -1,7 +1,4 @@
 # Kildo plot: loop gain magnitude and phase in the four load cases
-# Expects datadir (loop_<case>.dat: frequency in Hz, loop gain in dB, phase in
-# degrees), outfile, corner (words for the title) and pm_<case> (phase margin
-# in degrees, for the key).
 load "plots/style.gp"
 set output outfile
 set logscale x

@@ -1,6 +1,4 @@
 # Kildo plot: supply rejection against frequency
-# Expects datadir (psrr_<load>.dat: frequency in Hz, PSRR in dB), outfile and
-# corner.
 load "plots/style.gp"
 set output outfile
 set title sprintf("PSRR, 100 pF, %s", corner)

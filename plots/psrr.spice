@@ -1,5 +1,4 @@
 * Kildo plot: supply rejection against frequency
-* The fixture of benches/psrr.spice at 100 uA and 10 mA into 100 pF.
 .include ../blocks/kildo_ldo.spice
 .include ../benches/pins.spice
 .param vdd=1.8

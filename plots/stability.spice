@@ -1,6 +1,4 @@
 * Kildo plot: loop gain at FB in the four load cases
-* The break and the two injections of benches/stability.spice, resting loop
-* only (no forced tail), at 100 uA and 10 mA into 0 and 100 pF.
 .include ../benches/kildo_ldo_tail.spice
 .include ../benches/pins.spice
 .param vdd=1.8

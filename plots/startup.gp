@@ -1,6 +1,4 @@
 # Kildo plot: start-up from a VIN ramp
-# Expects datadir (startup_<load>.dat: time in s, VIN and VOUT in V), outfile
-# and corner.
 load "plots/style.gp"
 set output outfile
 set title sprintf("Start-up, VIN, VREF and IBIAS ramp from 0 in 10 us, 100 pF, %s", corner)

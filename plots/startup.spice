@@ -1,6 +1,4 @@
 * Kildo plot: start-up from a VIN ramp
-* The fixture of benches/startup.spice: VIN, VREF and IBIAS rise together over
-* 10 us, into 100 pF and a resistor load of 100 uA or 10 mA at 1.2 V.
 .include ../blocks/kildo_ldo.spice
 .param vdd=1.8
 

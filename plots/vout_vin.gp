@@ -1,5 +1,4 @@
 # Kildo plot: VOUT against VIN at three loads
-# Expects datadir (dc_<load>.dat: VIN and VOUT in V), outfile and corner.
 load "plots/style.gp"
 set output outfile
 set title sprintf("VOUT against VIN, 100 uA, 1 mA and 10 mA, %s", corner)

@@ -9,9 +9,15 @@ pfet_01v8 pass device, compensated by a Miller capacitor from VOUT to the
 gate. A booster high-passes VOUT onto an NMOS and a PMOS boost device, each
 resting just below threshold, and adds their current to the OTA's tail only
 while VOUT moves, so the gate slews fast while the standing bias stays low.
-In the booster bench of `signoff run signoff/kildo.toml` at commit ccdc769 the
+In the booster bench of `signoff run signoff/kildo.toml` at commit a083134 the
 tail rests at 0.47 to 0.59 uA over the corners and reaches 9 to 18 uA 20 ns
 into a 150 mV fall of VOUT.
+
+The [datasheet](doc/datasheet.md) gives the electrical characteristics over
+the corners, the typical curves, the Verilog-A model and how to integrate the
+regulator.
+
+![Load step at ss_hot](doc/plots/loadstep_ss_hot.png)
 
 ```
                   +----------------------- kildo_core -----------------------+
@@ -37,15 +43,17 @@ into a 150 mV fall of VOUT.
 
 ## Results
 
-These are the figures of `signoff run signoff/kildo.toml` at commit ccdc769.
+These are the figures of `signoff run signoff/kildo.toml` at commit a083134,
+as `.ci/run` ran it on a clean clone.
 Every row simulates the drawn control core as Magic extracts it (its devices
 and 1,255 fF of wiring capacitance, no wire resistance), with the pass device
 and the divider as schematic with their estimated wiring; signoff's own table
 calls that "on the schematic" because those two are not drawn. Each figure is
 the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot); the
 VOUT rows and the two mismatch rows are mean minus or plus three sigma of 30
-fixed-seed mismatch samples. The verdict is SIGNOFF OPEN, because the model row
-has no bench yet.
+fixed-seed mismatch samples. The model rows compare the Verilog-A model,
+fitted at each corner, with the transistors on the same load step. The verdict
+is SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Core | Status |
 |---|---|---|---|---|---|
@@ -58,12 +66,14 @@ has no bench yet.
 | Settling, 5 us after each edge | at most 1% | 0.24% | ss_hot | extracted | met |
 | Phase margin, 100 uA and 10 mA, 0 and 100 pF | at least 45 deg | 81.6 deg | ff_cold, 100 uA, 100 pF | extracted | met |
 | Start-up, error from 50 us | at most 1% | 4e-5 % | ff_hot, 10 mA | extracted | met |
-| Model undershoot against the transistors | at most 20% | | | | not built |
+| Model undershoot against the transistors | at most 20% | 14.2% | ff_hot | extracted and model | met |
 | Phase margin with the tail forced to each booster's cap (project row) | at least 30 deg | 39.1 deg | ff_hot, 100 uA | extracted | met |
 | Undershoot, mean + 3 sigma of 30 samples (project row) | at most 300 mV | 287.4 mV | ss_hot | extracted | met |
 | Overshoot, mean + 3 sigma of 30 samples (project row) | at most 300 mV | 259.5 mV | ss_hot | extracted | met |
 | Error from 50 us after EN rises (project row) | at most 1% | 5e-5 % | ss_hot, 10 mA | extracted | met |
 | Overshoot after EN rises (project row) | at most 300 mV | 66.1 mV | ff_hot, 100 uA | extracted | met |
+| Model's undershoot on the load step (project row) | at most 300 mV | 243.4 mV | ss_hot | model | met |
+| Model's overshoot against the transistors (stretch) | at most 20% | 9.6% | ff_cold | extracted and model | met |
 | PSRR at 10 kHz, 10 mA (stretch) | at least 40 dB | 19.9 dB | ss_hot | extracted | missed |
 | Line step 1.6 to 1.95 V and back (stretch) | at most 100 mV | 352 mV | ss_cold, 10 mA | extracted | missed |
 | Undershoot into 0 pF (stretch) | at most 300 mV | 239.3 mV | ss_hot | extracted | met |
@@ -80,7 +90,7 @@ same netlist with the boost coupling capacitors taken out of action, reaches
 worst. The whole table is written to `build/signoff/kildo/spec/table.md` by
 every run, and `signoff/pending` lists what is open.
 
-`signoff run signoff/kildo_core.toml` at the same commit is SIGNOFF PASS: no
+`signoff run signoff/kildo_core.toml` at the same commit is SIGNOFF PASS as well: no
 DRC violation in Magic's or KLayout's deck, an LVS match of 59 devices and
 10 ports, and the booster's row boost_dip at 17.2 uA at worst on the
 extraction (at least 12 uA).
@@ -109,15 +119,18 @@ make sim     # load step at tt, Kildo and the baseline side by side
 make test    # known-answer tests of the measurements, the layout, then signoff run on each configuration
 make plot    # the layout plot, with $PYTHON_EXE's KLayout module
 make plots   # the datasheet's typical curves in doc/plots, with gnuplot
+make profile # the chip's load profiles on the Verilog-A model at tt and ss_hot
 ```
 
 `make test` fails on SIGNOFF FAIL or ERROR and prints `signoff/pending` last.
 `.ci/run` installs what is missing and calls `make test`. `make crossings`
 runs each short bench once at the four crossings of the specification's
 ranges in `signoff/crossings/kildo_crossings.toml`; it is not part of CI.
-Nor is `make plots`, which simulates the plot decks of `plots/` through
+Nor are `make plots`, which simulates the plot decks of `plots/` through
 `signoff/plots/kildo_plots.toml` on the extracted core, installs gnuplot if it
-is missing, and takes about five minutes.
+is missing, and takes about six minutes, and `make profile`, which fits the
+model at tt and ss_hot and runs 2 ms of load profile on it in about three
+minutes. The datasheet records the output of both.
 
 The netlists need the kit's continuous models. A deck of your own loads them
 with
@@ -137,6 +150,7 @@ core's device sizes ("could not find a valid modelname").
 | layout/ | the Magic script of the control core, one procedure a block, and the plot script |
 | benches/ | the decks, their measurement files, the two fixtures and the step-limit source |
 | signoff/ | the two configurations, the locked limits copies, the crossings and plots configurations and the pending list |
-| tests/ | known-answer tests of the measurement files; cases/ holds their inputs; faults/ the planted faults |
+| tests/ | known-answer tests of the measurement files and of the model's fit; cases/ holds their inputs; faults/ the planted faults |
+| model/ | the Verilog-A model, its characterisation bench (decks and Tcl fit) and the load-profile script |
 | plots/ | the datasheet plot decks, their gnuplot scripts and the Tcl driver behind `make plots` |
-| doc/ | design notes, the design review, the layout plot and the datasheet plots (plots/) |
+| doc/ | the datasheet with its plots (plots/), the design notes, the design review and the layout plot |

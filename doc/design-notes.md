@@ -229,6 +229,55 @@ but not covered by the mismatch rows, whose corners are the locked five.
 The core is 22,706 um2 as drawn (the LVS run's area) and carries 1,255 fF of
 extracted wiring.
 
+## Model
+
+These figures come from the model bench, `signoff sim signoff/kildo.toml
+model --corner ss_hot`, at the commit named, on the extracted core. The
+commits before 391faaa were not kept apart; their runs were of the model
+files as they stood in the working tree then.
+
+**The first model's undershoot was a third low.** With the amplifier's output
+settling through a lag set by the tail current alone, the model dipped by
+184 mV at ss_hot where the transistors dip by 277.8 mV. Probes of the
+transistors' step showed why. The dip booster's current first discharges TAIL,
+which falls from 0.30 V to 0.11 V between 18 and 34 ns after the edge, and only
+then does the REF device carry it, so the pull-down mirror starts near 29 ns.
+At 0.11 V the booster's sinks also lose current: a 250 mV fall on the booster
+bench gives 32.8 uA with TAIL held at 0.226 V and 26.8 uA at 0.12 V. The model
+now has the pair's common source as a node, with the pair's EKV law, the
+capacitance of TAIL and sinks that lose current as TAIL nears ground (scaled
+from the booster run at the two TAIL voltages), and each side settles through
+a mirror lag fitted with the simulated source. The error at ss_hot fell to
+12.4% (391faaa); with a fixed lag of the tail it had been 27.8%, and with a
+lag fitted to small input steps 21.2%.
+
+**A second, dead operating point.** The first fitted pass device had a
+negative drain-induced barrier lowering and a channel-length term of 3.7 /V,
+which at VSD of 227 V gave no current, and ngspice's gmin stepping found
+VOUT at -225 V. The fit now keeps both drain terms non-negative, and the model
+holds VSD to 0 to 1 V in them, the range that is fitted.
+
+**The amplifier's tanh scale was half its value.** The slope of the net output
+at balance is the gain times the tail over the scale, not over twice the
+scale. The known-answer test of the fit caught it with a factor of 2.04; the
+tanh was later replaced by the pair's law.
+
+**The dip booster's fit never moved.** The fit's response took the dip side's
+sense node with the wrong sign, so the exponential law saw a rise and stayed
+off, and the fit ended at 11.8 uA rms. Both sides are now fitted on the step's
+magnitude, and the dip side's rms error is 0.49 uA.
+
+**A dead booster stopped the bench.** With the planted fault boost_bias_off the
+dip booster adds 0.1 uA for a 250 mV fall, and its sink scale, a ratio of two
+near-zero currents, fell outside its range. A booster that adds under 0.5 uA
+now takes the resting sink's scale (a083134). With the fault applied, the
+model dips by 417.9 mV at ss_hot and 352.7 mV at tt against 427.5 and 380.7 mV
+on the transistors, so the model's 300 mV row fails, as the fault requires.
+
+The model is still low by 10 to 15% over the corners: its dip booster rises
+about 3 ns ahead of the transistors'. Without the booster, in the fault's run
+above, it is within 2.3 to 7.4%.
+
 ## Benches
 
 **A measure window past the end of the run read zero.** ngspice clips a `meas`
