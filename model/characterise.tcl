@@ -74,7 +74,6 @@ instantiate [file join $root model boost.spice] boost.sp [concat $substitutions 
     [list @TAIL_V@ $boost_high @TAIL_FILE@ boost_tail]]
 instantiate [file join $root model boost.spice] boost_low.sp [concat $substitutions \
     [list @TAIL_V@ $boost_low @TAIL_FILE@ boost_tail_low]]
-instantiate [file join $root model step.meas] step.meas $substitutions
 
 # Simulate the blocks and the transistors' load step
 simulate {boost boost_low amp step pass}

@@ -21,6 +21,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 tran 10n 50u
-.include step.meas
+let edge_signal = v(vout)
+let edge_first = 10e-6
+let edge_second = 30e-6
+let edge_stop = 50e-6
+.include @ROOT@/benches/edges.meas
+.include @ROOT@/model/step.meas
+
+* write VOUT on a 10 ns grid for the comparison
+linearize v(vout)
+wrdata step_vout v(vout)
 .endc
 .end
