@@ -128,7 +128,7 @@ runs each short bench once at the four crossings of the specification's
 ranges in `signoff/crossings/kildo_crossings.toml`; it is not part of CI.
 Nor are `make plots`, which simulates the plot decks of `plots/` through
 `signoff/plots/kildo_plots.toml` on the extracted core, installs gnuplot if it
-is missing, and takes about six minutes, and `make profile`, which fits the
+is missing, and takes about seven minutes, and `make profile`, which fits the
 model at tt and ss_hot and runs 2 ms of load profile on it in about three
 minutes. The datasheet records the output of both.
 

@@ -8,12 +8,12 @@ only while VOUT moves, so a 100 uA to 10 mA step in 100 ns dips VOUT by 278 mV
 at worst, where the same regulator without the booster dips by 428 mV.
 
 The figures below are from `signoff run signoff/kildo.toml` at commit
-a083134, as `.ci/run` ran it on a clean clone (SIGNOFF PASS). Every one simulates the control
-core as Magic extracts it from the drawn layout (marked "extracted") with the
-pass device and the divider as schematic with estimated wiring; the model rows
-are marked "model". The minimum and maximum are over the five sign-off corners
-and the typical is tt. Where a row is held with mismatch, its limits are
-mean minus or plus 3 sigma of 30 fixed-seed samples.
+a083134, as `.ci/run` ran it on a clean clone (SIGNOFF PASS). Every one
+simulates the control core as Magic extracts it from the drawn layout (marked
+"extracted"), with the pass device and the divider as schematic with estimated
+wiring; the model rows are marked "model". The minimum and maximum are over
+the five sign-off corners and the typical is tt. Where a row is held with
+mismatch, its limits are mean minus or plus 3 sigma of 30 fixed-seed samples.
 
 ## Block diagram
 
@@ -112,11 +112,11 @@ step, while the booster holds the tail up.
 ## Untrimmed accuracy
 
 VOUT is not trimmed. Mismatch of 30 fixed-seed samples gives a spread of
-3 sigma = 9.9 mV at the low end of the line and load range and
-9.8 mV at the high end, at tt; the divider halves VOUT, so this is
-about 4.9 mV of offset referred to the amplifier's input. With process,
-supply, temperature and load, VOUT stays within 1.1902 to 1.2184 V (mean minus and
-plus 3 sigma over the five corners).
+3 sigma = 9.9 mV at the low end of the line and load range and 9.8 mV at the
+high end, at tt. The divider halves VOUT, so this is about 4.9 mV of offset
+referred to the amplifier's input. With process, supply, temperature and load,
+VOUT stays within 1.1902 to 1.2184 V (mean minus and plus 3 sigma over the
+five corners).
 
 ## Figures that are not met
 
@@ -141,9 +141,9 @@ targets for the booster alone on the booster bench.
 ## Typical curves
 
 The curves come from `make plots` (the plot decks of `plots/` through
-`signoff/plots/kildo_plots.toml`, on the extracted core) at commit e60b1f3,
-whose circuit and layout are those of a083134, and the model's two from
-`tclsh plots/plots.tcl model` at a083134.
+`signoff/plots/kildo_plots.toml` on the extracted core, and the model bench
+for the last two), which on a clean clone at commit 6b12d5b drew these files
+byte for byte in about seven minutes.
 
 ![Load step at tt](plots/loadstep_tt.png)
 
@@ -218,12 +218,12 @@ boost_bias_off) the model lies within 2.3% at ss_hot and 7.4% at tt (`signoff si
 
 `make profile` runs 2 ms of a 100 uA sleep load with 15 fixed-seed wake-ups to
 10 mA, each 5 to 50 us long with 100 ns edges, into 100 pF, on the model
-fitted at tt and at ss_hot. At commit a083134 it printed:
+fitted at tt and at ss_hot. On a clean clone at commit 6b12d5b it printed:
 
 | Corner | VOUT least | VOUT greatest | Time outside 1.2 V +/- 3% | Model run | 50 us step, transistors : model |
 |---|---|---|---|---|---|
-| tt, VIN 1.8 V, 27 C | 1.0024 V | 1.3905 V | 12.34 us | 9.3 s | 6.8 s : 0.11 s, 64 times |
-| ss_hot, VIN 1.6 V, 70 C | 0.9672 V | 1.4253 V | 17.31 us | 8.8 s | 7.2 s : 0.16 s, 44 times |
+| tt, VIN 1.8 V, 27 C | 1.0024 V | 1.3905 V | 12.34 us | 8.2 s | 6.2 s : 0.09 s, 70 times |
+| ss_hot, VIN 1.6 V, 70 C | 0.9672 V | 1.4253 V | 17.31 us | 7.5 s | 4.7 s : 0.07 s, 63 times |
 
 VOUT leaves the 3% band on every wake-up and every return to sleep, for about
 1 us each; no row of the specification bounds that. The ratio is from one run
