@@ -219,25 +219,15 @@ set rest_low [rest_level $tail_low]
 set sinks [dict create sink_rest [fit::sink_scale $boost_low $boost_high [expr {$rest_low / $booster_rest}]]]
 foreach side {rise dip} start {85e-6 95e-6} {
     set excess [expr {[peak $tail $start] - $booster_rest}]
-
-    # A booster that adds under 0.5 uA has no current of its own to scale, so
-    # its sink takes the resting sink's scale.
-    if {$excess < 0.5e-6} {
+    lassign [fit::booster_sink $boost_low $boost_high $excess [expr {[peak $tail_low $start] - $rest_low}] \
+        [dict get $sinks sink_rest]] scale dead
+    if {$dead} {
         puts "note: the $side booster adds [format %.3g [expr {1e6 * $excess}]] uA at 250 mV; its sink takes the resting scale"
-        dict set sinks sink_$side [dict get $sinks sink_rest]
-        continue
     }
-    set ratio [expr {([peak $tail_low $start] - $rest_low) / $excess}]
-    dict set sinks sink_$side [fit::sink_scale $boost_low $boost_high $ratio]
+    dict set sinks sink_$side $scale
 }
 dict set sinks tail_held $boost_high
-set times {}
-for {set t 0} {$t < 200e-9} {set t [expr {$t + 2e-9}]} {
-    lappend times $t
-}
-for {} {$t <= 3e-6} {set t [expr {$t + 20e-9}]} {
-    lappend times $t
-}
+set times [fit::booster_times]
 set deltas {0.03 0.1 0.15 0.2 0.25}
 set waves [dict create rise {} dip {}]
 foreach delta $deltas pair {0 1 2 3 4} {

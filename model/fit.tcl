@@ -284,6 +284,29 @@ proc fit::sink_scale {low high ratio} {
     return [expr {sqrt($small * $large)}]
 }
 
+# Sink scale of one booster from its excess over rest at the high and the low
+# TAIL voltage. A booster that adds under 0.5 uA has no current of its own to
+# scale, so it takes the fallback; the second value says whether it did.
+proc fit::booster_sink {low high excess_high excess_low fallback} {
+    if {$excess_high < 0.5e-6} {
+        return [list $fallback 1]
+    }
+    return [list [fit::sink_scale $low $high [expr {$excess_low / $excess_high}]] 0]
+}
+
+# Times after a booster step at which the fit compares: 2 ns apart over the
+# rise, 20 ns apart over the filter's decay
+proc fit::booster_times {} {
+    set times {}
+    for {set t 0} {$t < 200e-9} {set t [expr {$t + 2e-9}]} {
+        lappend times $t
+    }
+    for {} {$t <= 3e-6} {set t [expr {$t + 20e-9}]} {
+        lappend times $t
+    }
+    return $times
+}
+
 # Amplifier output resistance split between its two mirrors, from the output
 # current against GATE with the pair balanced: crossing and slope
 proc fit::early {rows vin gain tail} {

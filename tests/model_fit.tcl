@@ -122,6 +122,10 @@ check sides_order_swapped [expr {$up < $down}]
 set ratio [expr {tanh(0.12 / 0.08) / tanh(0.226 / 0.08)}]
 check sink_scale [near [fit::sink_scale 0.12 0.226 $ratio] 0.08 1e-6]
 check sink_scale_range [fails {fit::sink_scale 0.12 0.226 1.2}]
+lassign [fit::booster_sink 0.12 0.226 20e-6 [expr {20e-6 * $ratio}] 0.05] scale dead
+check booster_sink_live [expr {[near $scale 0.08 1e-6] && !$dead}] $scale
+lassign [fit::booster_sink 0.12 0.226 0.1e-6 0.02e-6 0.05] scale dead
+check booster_sink_dead [expr {$scale == 0.05 && $dead}] $scale
 
 # output resistance: currents from known Early voltages, crossing both ways
 set rows {}
@@ -141,13 +145,7 @@ foreach row $rows {
 check early_wrong_sign [fails {fit::early $reversed 1.8 2.0 0.5e-6}]
 
 # booster: waveforms from known parameters come back
-set times {}
-for {set t 0} {$t < 200e-9} {set t [expr {$t + 2e-9}]} {
-    lappend times $t
-}
-for {} {$t <= 3e-6} {set t [expr {$t + 20e-9}]} {
-    lappend times $t
-}
+set times [fit::booster_times]
 set deltas {0.03 0.1 0.15 0.2 0.25}
 set truth {30.0 0.14 0.04 0.8e-6 20e-9}
 set waves {}
