@@ -7,8 +7,8 @@
 XREPBIASP REPP NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same L as XDIP, so XDIP rests at 22/4 of the replica current
 XREPP REPP REPP VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum device, only holds REPP at VIN while EN is low
-XCLAMP REPP EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.27 pF, so the charge that XREPBIASP draws as NB turns on moves REPP by millivolts
+XREPPCAP VSS REPP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * filter the dip gate
 * 0.6 us with XCP at tt
@@ -86,5 +86,50 @@ XRESTR FOLDR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800
 XFOLDR FOLDR FOLDR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * ten times XFOLDR
 XSINKR TAIL FOLDR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* hold the filters at the rails until VOUT has settled
+* While EN is low, or VOUT is below an NMOS threshold, DELAY is emptied at
+* once and GP, BP and SP sit on VIN and GN on VSS. DELAY then refills from PB,
+* so the filter capacitors take up VOUT's rise with their nodes on the rails.
+* Each filter node is one-way through its replica, so it cannot be held there.
+
+* invert EN
+XENINVP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XENINVN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* detect a shorted output
+* about 40 nA, the only standing current of the hold
+XDETLOAD DET PB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDETECT DET VSNS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 34 fF, so VSNS and PB edges move DET by tens of millivolts at most
+XDETCAP VSS DET VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* empty the delay
+* minimum length, so their channel charge moves DELAY by 2 mV
+XRESETEN DELAY ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRESETSHORT DELAY DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* refill the delay
+* about 25 nA into 0.54 pF releases the hold some 20 us after VOUT is up
+XDELAYFEED DELAY PB VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDELAYCAP VSS DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* square up the release
+XINVERTP HOLDN DELAY VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVERTN HOLDN DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREADYP READY HOLDN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREADYN READY HOLDN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold the filter nodes and the dip source
+* minimum length, so a fast VOUT edge moves a held node little
+XHOLDGP GP READY VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHOLDBP BP READY VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHOLDGN GN HOLDN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* SP floats once XLIMITP is off, and PB's rise would lift it above VIN
+XHOLDSP SP READY VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steady PB
+* 0.54 pF, so the charge drawn as the bias turns on moves PB by millivolts
+XPBCAP VSS PB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends kildo_boost
