@@ -1,0 +1,16 @@
+* Stress measurement, no transient
+* Only an operating point is run, so nothing may print.
+* expect-missing stress_v
+* expect-missing stress_gs_v
+* expect-missing stress_gd_v
+* expect-missing stress_ds_v
+* expect-missing stress_us
+vvin vin 0 1.8
+vgate gate 0 0.6
+.control
+set num_threads=1
+op
+set stress_devices = ( xgood gate 0 vin )
+.include ../../benches/stress.meas
+.endc
+.end
