@@ -11,14 +11,19 @@ ibias_ideal vin ibias PWL(0 0 10u 200n)
 rbias ibias vin 100meg
 cbias ibias 0 1p
 
-xdut vin 0 vout vref ibias vin kildo_ldo
+* EN tied to VIN
+ren vin en 1k
+
+xdut vin 0 vout vref ibias en kildo_ldo
 rload vout 0 {1.2 / iload}
 cload vout 0 {cload}
 
 .control
 save v(vout)
+.include stress_devices.meas
 tran 20n 80u
 let rise_out = v(vout)
 .include startup.meas
+.include stress.meas
 .endc
 .end
