@@ -24,6 +24,10 @@ xclock3 0 edge_clock td=130u
 xclock4 0 edge_clock td=200u
 xclock5 0 edge_clock td=201u
 
+* Integrate with Gear, because the trapezoidal rule rings on the hold's
+* nanosecond logic edges and reads undershoots that are not there.
+.options method=gear
+
 * The tail current is a device current that the extracted core does not name,
 * so the fold nodes that drive the two booster sinks are probed instead, by the
 * names that the extraction gives them (block instance, underscore, net).

@@ -18,6 +18,10 @@ xdut vin 0 vout vref ibias en kildo_ldo
 rload vout 0 {1.2 / iload}
 cload vout 0 {cload}
 
+* Integrate with Gear, because the trapezoidal rule rings on the hold's
+* nanosecond logic edges and reads undershoots that are not there.
+.options method=gear
+
 .control
 save v(vout)
 .include stress_devices.meas

@@ -96,10 +96,14 @@ XSINKR TAIL FOLDR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 p
 * invert EN
 XENINVP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XENINVN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 20 fF, so the EN edge does not pull ENB below VSS through the inverter
+XENBCAP VIN ENB VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * detect a shorted output
 * about 40 nA, the only standing current of the hold
 XDETLOAD DET PB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold DET at VIN while EN is low, where nothing else drives it
+XDETEN DET EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDETECT DET VSNS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 34 fF, so VSNS and PB edges move DET by tens of millivolts at most
 XDETCAP VSS DET VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -129,7 +133,7 @@ XHOLDGN GN HOLDN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 XHOLDSP SP READY VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steady PB
-* 0.54 pF, so the charge drawn as the bias turns on moves PB by millivolts
-XPBCAP VSS PB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1.1 pF, so the charge drawn as the bias turns on moves PB by about 10 mV
+XPBCAP VSS PB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends kildo_boost
