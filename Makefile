@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSING_CONFIG := signoff/crossings/kildo_crossings.toml
 CROSSING_CORNERS := x_ss_cold x_ff_hot_1v6 x_ss_hot_lowrc x_ff_cold_highrc
-CROSSING_BENCHES := dc dropout iq stability startup booster enable loadstep
+CROSSING_BENCHES := dc dropout iq stability startup booster enable short loadstep
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
