@@ -94,8 +94,10 @@ XSINKR TAIL FOLDR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 p
 * Each filter node is one-way through its replica, so it cannot be held there.
 
 * invert EN
-XENINVP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XENINVN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Minimum length on the logic devices that see fast inputs keeps their
+* gate-to-drain charge, and so the kick on their outputs, small.
+XENINVP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XENINVN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 20 fF, so the EN edge does not pull ENB below VSS through the inverter
 XENBCAP VIN ENB VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -103,7 +105,7 @@ XENBCAP VIN ENB VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1.2 ad=0.58 as=0.58 pd=4.5
 * about 40 nA, the only standing current of the hold
 XDETLOAD DET PB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hold DET at VIN while EN is low, where nothing else drives it
-XDETEN DET EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDETEN DET EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDETECT DET VSNS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 34 fF, so VSNS and PB edges move DET by tens of millivolts at most
 XDETCAP VSS DET VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -121,16 +123,18 @@ XDELAYCAP VSS DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=1
 * square up the release
 XINVERTP HOLDN DELAY VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVERTN HOLDN DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XREADYP READY HOLDN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREADYP READY HOLDN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREADYN READY HOLDN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 34 fF, so HOLDN's edge kicks READY above VIN by millivolts only
+XREADYCAP VSS READY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold the filter nodes and the dip source
 * minimum length, so a fast VOUT edge moves a held node little
 XHOLDGP GP READY VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHOLDBP BP READY VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHOLDGN GN HOLDN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* SP floats once XLIMITP is off, and PB's rise would lift it above VIN
-XHOLDSP SP READY VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SP floats once XLIMITP is off, and PB's rise or GP's would lift it above VIN
+XHOLDSP SP READY VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * steady PB
 * 1.1 pF, so the charge drawn as the bias turns on moves PB by about 10 mV
