@@ -103,10 +103,34 @@ proc draw_kildo_boost {} {
         lappend units $role $box
         set x [expr {[lindex $box 2] + 0.5}]
     }
-    set row_n_right [expr {$x - 0.5}]
+    set holdgn [place_device xholdgn sky130_fd_pr__nfet_01v8 $x $row_n \
+        w 2 l 0.15 nf 1 {*}$ring topc 1 botc 0]
+    set row_n_right [lindex $holdgn 2]
+
+    # Hold logic nfets left of the fold pair: name, w, l, gap after, gate and
+    # drain nets. The gaps keep every column clear of the P side's columns.
+    set logic_left -14.52
+    set left [expr {$logic_left - 0.6}]
+    set logic_n {
+        xeninvn 0.42 0.5 0.6 EN ENB
+        xreseten 0.42 0.15 0.5 ENB DELAY
+        xdetect 0.42 1 0.5 VSNS DET
+        xresetshort 0.42 0.15 0.54 DET DELAY
+        xinvertn 0.42 0.5 0.5 DELAY HOLDN
+        xreadyn 1 0.5 0 HOLDN READY
+    }
+    set x $logic_left
+    set logic_boxes {}
+    foreach {name w l gap gate drain} $logic_n {
+        set box [place_device $name sky130_fd_pr__nfet_01v8 $x $row_n \
+            w $w l $l nf 1 {*}$ring topc 1 botc 0]
+        dict set nbox $name $box
+        lappend logic_boxes $box
+        set x [expr {[lindex $box 2] + $gap}]
+    }
 
     # Tie every N row ring to the VSS rail
-    foreach box [list $fold $sinkr {*}[lmap {role box} $units {set box}]] {
+    foreach box [list $fold $sinkr {*}[lmap {role box} $units {set box}] $holdgn {*}$logic_boxes] {
         lassign $box x1 y1 x2 y2
         foreach edge [list $x1 $x2] {
             via_stack $edge [expr {$y1 + 0.5}] li metal1
@@ -207,14 +231,15 @@ proc draw_kildo_boost {} {
     set track_pitch 0.6
     set track_first [expr {$gn_y + 0.15 + 0.3 + 0.17}]
     set tracks [dict create]
-    foreach nets {REPP {FOLD GP SN} {PB REPN} {SP RISE} {BP FOLDR}} level {0 1 2 3 4} {
+    foreach nets {{REPP EN} {FOLD GP SN ENB} {PB REPN} {SP RISE DET} {BP FOLDR DELAY} READY HOLDN} \
+        level {0 1 2 3 4 5 6} {
         foreach net $nets {
             dict set tracks $net [expr {$track_first + $level * $track_pitch}]
         }
     }
-    set row_p [expr {$track_first + 4 * $track_pitch + 1.0}]
+    set row_p [expr {$track_first + 6 * $track_pitch + 1.0}]
     set gate_below [expr {$row_p - 0.45}]
-    set vin_bottom [expr {$row_p + 3.96}]
+    set vin_bottom [expr {$row_p + 5.21}]
     set top [expr {$vin_bottom + 1.0}]
 
     # Strap a P row gate contact down to a via below the row
@@ -229,12 +254,103 @@ proc draw_kildo_boost {} {
     lappend taps FOLD $fold_gate $gate_via FOLDR $foldr_gate $gate_via
     lappend taps RISE $rise_exit $rise_y SN $sn_right $sn_y
 
+    # Wire a one-finger N row nfet: source down to the rail, gate up to a
+    # via over its source, drain to a via at mid height
+    # A 0.15 um gate leaves too little room for two columns between the
+    # stripes, so its gate column moves out over the ring (on the P row too).
+    set gate_up {{box l w} {
+        upvar 1 stripe stripe rail_top rail_top
+        lassign $box x1 y1 x2 y2
+        set source [apply $stripe $box $l 0]
+        set drain [apply $stripe $box $l 1]
+        set gate [expr {$l < 0.5 ? $source - 0.2 : $source}]
+        set middle [expr {$y1 + 0.475 + $w / 2.0}]
+        paint_box metal1 [expr {$source - 0.115}] [expr {$rail_top - 0.05}] [expr {$source + 0.115}] [expr {$y1 + 0.6}]
+        paint_box metal1 [expr {$gate - 0.17}] [expr {$y2 - 0.625}] [expr {$x1 + 0.695 + $l}] [expr {$y2 - 0.395}]
+        paint_box metal1 [expr {$gate - 0.17}] [expr {$y2 - 0.625}] [expr {$gate + 0.17}] [expr {$y2 + 0.37}]
+        via_stack $gate [expr {$y2 + 0.2}] metal1 metal2
+        via_stack $drain $middle metal1 metal2
+        return [list $gate [expr {$y2 + 0.2}] $drain $middle]
+    }}
+
+    # Wire the hold logic nfets and XHOLDGN, whose drain joins the GN riser
+    foreach {name w l gap gate drain} $logic_n {
+        lassign [apply $gate_up [dict get $nbox $name] $l $w] gate_x gate_y drain_x drain_y
+        if {$gate ne "VSNS"} {
+            lappend taps $gate $gate_x $gate_y
+        }
+        lappend taps $drain $drain_x $drain_y
+        dict set logic_pins $name [list $gate_x $gate_y $drain_x $drain_y]
+    }
+    lassign [apply $gate_up $holdgn 0.15 2] gate_x gate_y drain_x drain_y
+    lappend taps HOLDN $gate_x $gate_y
+    apply $wire metal2 $signal [list $drain_x $drain_y $gn_x $drain_y]
+
+    # Hold capacitors below the VSS rail, each on a VSS bar with its gate up
+    # to its net's column: name, w, l, gate net, column, left edge
+    lassign [dict get $nbox xeninvn] - - eninvn_right
+    lassign [dict get $nbox xreseten] reseten_left - reseten_right
+    lassign [dict get $nbox xdetect] detect_left
+    set det_x [lindex [dict get $logic_pins xdetect] 2]
+    set delay_x [lindex [dict get $logic_pins xreseten] 2]
+    set cap_left [expr {$logic_left + 1.2}]
+    set capacitors [list \
+        xdetcap 2 2 DET $det_x [expr {$det_x - 1.7}] \
+        xreppcap 4 8 REPP [expr {($reseten_right + $detect_left) / 2.0}] $cap_left \
+        xdelaycap 8 8 DELAY $delay_x $cap_left \
+        xpbcap 8 8 PB [expr {($eninvn_right + $reseten_left) / 2.0}] $cap_left]
+    set cap_top [expr {$rail_bottom - 0.6}]
+    foreach {name w l net column x} $capacitors {
+        set y [expr {$cap_top - $w - 1.26}]
+        set box [place_device $name sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf 1 {*}$ring topc 1 botc 0]
+        lassign $box x1 y1 x2 y2
+        paint_box metal1 $left [expr {$y1 - 0.5}] [expr {$x2 + 0.17}] [expr {$y1 + 0.3}]
+        foreach edge [list $x1 $x2] {
+            via_stack $edge [expr {$y1 + 0.5}] li metal1
+            paint_box metal1 [expr {$edge - 0.17}] $y1 [expr {$edge + 0.17}] [expr {$y1 + 0.5}]
+        }
+        foreach k {0 1} {
+            set sx [apply $stripe $box $l $k]
+            paint_box metal1 [expr {$sx - 0.115}] $y1 [expr {$sx + 0.115}] [expr {$y1 + 0.6}]
+        }
+        apply $bar $box $l 0 0 1
+        paint_box metal1 [expr {$column - 0.17}] [expr {$y2 - 0.625}] [expr {$column + 0.17}] [expr {$y2 + 0.37}]
+        via_stack $column [expr {$y2 + 0.2}] metal1 metal2
+        lappend taps $net $column [expr {$y2 + 0.2}]
+        dict set cbox $name $box
+        set cap_top [expr {$y1 - 1.3}]
+    }
+    paint_box metal1 $left [expr {$cap_top + 0.8}] [expr {$left + 0.5}] [expr {$rail_bottom + 0.1}]
+
+    # Stand XDELAYFEED upright beside the capacitors: gate bar on its left to
+    # XPBCAP's gate, drain on top to XDELAYCAP's gate, source at the foot
+    # The turned cell is moved by its n-well corner, 0.265 um outside the
+    # generator's box, and its wiring offsets are taken from that corner.
+    lassign [dict get $cbox xdelaycap] - - delaycap_right delaycap_top
+    lassign [dict get $cbox xpbcap] - - pbcap_right pbcap_top
+    place_device xdelayfeed sky130_fd_pr__pfet_01v8 0 0 w 1 l 16 nf 1 {*}$ring topc 1 botc 0
+    set feed_x [expr {$delaycap_right + 0.735}]
+    set feed_y [expr {$delaycap_top - 17.6}]
+    select cell xdelayfeed
+    clockwise 270
+    move to ${feed_x}um ${feed_y}um
+    select clear
+    paint_box metal1 [expr {$delaycap_right - 0.8}] [expr {$delaycap_top - 0.625}] [expr {$feed_x + 0.3}] [expr {$delaycap_top - 0.395}]
+    paint_box metal1 $feed_x [expr {$feed_y + 17.12}] [expr {$feed_x + 2.1}] [expr {$feed_y + 17.46}]
+    paint_box metal1 [expr {$pbcap_right - 0.8}] [expr {$pbcap_top - 0.625}] [expr {$feed_x + 0.895}] [expr {$pbcap_top - 0.395}]
+    via_stack [expr {$feed_x + 1.6}] [expr {$feed_y + 0.265}] li metal1
+    paint_box metal1 [expr {$feed_x + 1.1}] [expr {$feed_y + 0.1}] 0.67 [expr {$feed_y + 0.95}]
+    via_stack 0.5 [expr {$feed_y + 0.6}] metal1 metal2
+    set vin_foot [expr {$feed_y + 0.3}]
+
     # P row: pfets with gates down and sources up to VIN, then the NB nfets
     set pfets {
         xrepp 2 0.5 2 0.5
-        xclamp 0.42 0.5 1 0.5
+        xholdsp 1 0.5 1 0.5
+        xholdbp 4 0.15 1 0.5
         xlimitp 2.75 0.5 2 1.8
         xdip 2.75 0.5 8 1.8
+        xholdgp 4 0.15 1 0.5
         xmirror 1.5 1 10 0.5
         xrepbiasn 1 4 1 1.0
     }
@@ -243,6 +359,7 @@ proc draw_kildo_boost {} {
         set box [place_device $name sky130_fd_pr__pfet_01v8 $x $row_p \
             w $w l $l nf $nf {*}$ring topc 0 botc 1]
         dict set pbox $name $box
+        dict set plength $name $l
         set x [expr {[lindex $box 2] + $gap}]
     }
     set repbiasp [place_device xrepbiasp sky130_fd_pr__nfet_01v8 $x $row_p \
@@ -250,14 +367,32 @@ proc draw_kildo_boost {} {
     set limitn [place_device xlimitn sky130_fd_pr__nfet_01v8 [expr {[lindex $repbiasp 2] + 0.5}] \
         $row_p w 2 l 1 nf 10 {*}$ring topc 1 botc 0]
 
+    # Hold logic pfets left of the P row, each inverter over its nfet: name,
+    # w, l, gap after, gate and drain nets
+    set logic_p {
+        xeninvp 0.42 0.5 0.5 EN ENB
+        xdetload 0.42 4 1.8 PB DET
+        xinvertp 0.42 0.5 0.5 DELAY HOLDN
+        xreadyp 1 0.5 0 HOLDN READY
+    }
+    set x $logic_left
+    foreach {name w l gap gate drain} $logic_p {
+        set box [place_device $name sky130_fd_pr__pfet_01v8 $x $row_p \
+            w $w l $l nf 1 {*}$ring topc 0 botc 1]
+        dict set pbox $name $box
+        dict set plength $name $l
+        set x [expr {[lindex $box 2] + $gap}]
+    }
+
     # Raise the pfet sources into the VIN rail and tie the VIN rings
     set sources {
-        xrepp {0 2} xclamp {0} xlimitp {0 2} xmirror {0 1 3 5 7 9 10} xrepbiasn {0}
+        xrepp {0 2} xholdsp {0} xholdbp {0} xlimitp {0 2} xholdgp {0} xmirror {0 1 3 5 7 9 10}
+        xrepbiasn {0} xeninvp {0} xdetload {0} xinvertp {0} xreadyp {0}
     }
     dict for {name list} $sources {
         set box [dict get $pbox $name]
         lassign $box x1 y1 x2 y2
-        set l [dict get {xrepp 0.5 xclamp 0.5 xlimitp 0.5 xmirror 1 xrepbiasn 4} $name]
+        set l [dict get $plength $name]
         foreach k $list {
             set sx [apply $stripe $box $l $k]
             paint_box metal1 [expr {$sx - 0.115}] [expr {$y2 - 0.6}] [expr {$sx + 0.115}] [expr {$vin_bottom + 0.05}]
@@ -268,7 +403,7 @@ proc draw_kildo_boost {} {
         }
     }
 
-    # Wire XREPP as a diode and join the clamp drain to it
+    # Wire XREPP as a diode
     set box [dict get $pbox xrepp]
     apply $bar $box 0.5 0 1 0
     set repp_drain [apply $stripe $box 0.5 1]
@@ -276,17 +411,6 @@ proc draw_kildo_boost {} {
     paint_box metal1 [expr {$repp_drain - 0.115}] [expr {$row_p + 0.4}] [expr {$repp_drain + 0.115}] [expr {$row_p + 0.95}]
     apply $gate_down $repp_gate
     lappend taps REPP $repp_gate $gate_below
-    set clamp_y [expr {$row_p + 1.045}]
-    set box [dict get $pbox xclamp]
-    apply $bar $box 0.5 0 0 0
-    set clamp_drain [apply $stripe $box 0.5 1]
-    set en_gate [apply $stripe $box 0.5 0]
-    via_stack $repp_drain $clamp_y metal1 metal2
-    via_stack $clamp_drain $clamp_y metal1 metal2
-    apply $wire metal2 $signal [list $repp_drain $clamp_y $clamp_drain $clamp_y]
-    apply $gate_down $en_gate
-    set en_x [expr {([lindex $box 2] + [lindex [dict get $pbox xlimitp] 0]) / 2.0}]
-    apply $wire metal2 $signal [list $en_gate $gate_below $en_x $gate_below $en_x $top]
 
     # Wire a P row device's gate (first stripe) down and its drain (second
     # stripe) to a via at drain_y, and note both taps
@@ -297,11 +421,26 @@ proc draw_kildo_boost {} {
         apply $bar $box $l 0 $last 0
         set gate [apply $stripe $box $l 0]
         set drain [apply $stripe $box $l 1]
+        # Move a 0.15 um gate's column out over the ring
+        if {$l < 0.5} {
+            set gate [expr {$gate - 0.2}]
+            paint_box metal1 [expr {$gate - 0.17}] [expr {$row_p + 0.4}] [expr {$gate + 0.565}] [expr {$row_p + 0.63}]
+        }
         apply $gate_down $gate
         via_stack $drain $drain_y metal1 metal2
         lappend taps $gate_net $gate $gate_below $drain_net $drain $drain_y
         return $box
     }}
+
+    # Wire the hold switches and the hold logic pfets
+    apply $gate_and_drain xholdsp 0.5 0 READY SP [expr {$row_p + 1.5}]
+    apply $gate_and_drain xholdbp 0.15 0 READY BP [expr {$row_p + 1.5}]
+    apply $gate_and_drain xholdgp 0.15 0 READY GP [expr {$row_p + 1.5}]
+    foreach {name w l gap gate drain} $logic_p {
+        apply $gate_and_drain $name $l 0 $gate $drain [expr {$row_p + 0.835 + $w / 2.0}]
+    }
+    set en_x [apply $stripe [dict get $pbox xeninvp] 0.5 0]
+    lappend taps EN $en_x $top
 
     # Wire XLIMITP: PB gate down, SP drain down
     set box [apply $gate_and_drain xlimitp 0.5 1 PB SP [expr {$row_p + 1.5}]]
@@ -327,7 +466,7 @@ proc draw_kildo_boost {} {
     via_stack $x1 [expr {$row_p + 1.0}] li metal2
     lappend taps FOLD [apply $stripe $box 0.5 1] $fold_bus SP [apply $stripe $box 0.5 0] $sp_bus
     lappend taps GP $gp_gate $gate_below BP $x1 [expr {$row_p + 1.0}]
-    set tail_x [expr {($x2 + [lindex [dict get $pbox xmirror] 0]) / 2.0}]
+    set tail_x [expr {($x2 + [lindex [dict get $pbox xholdgp] 0]) / 2.0}]
 
     # Wire the mirror pair: dummy, A A B B B B A A, dummy
     set box [dict get $pbox xmirror]
@@ -401,7 +540,7 @@ proc draw_kildo_boost {} {
         via_stack [dict get $ends $net] $terminal_y metal1 metal2
     }
     apply $wire metal2 $signal [list [dict get $ends FOLD] $terminal_y $fold_s0 $middle]
-    set cross [dict create BP [apply $stripe $sinkr 1 1] GP [apply $stripe $sinkr 1 21] \
+    set cross [dict create BP [apply $stripe $fold 0.5 12] GP [apply $stripe $sinkr 1 21] \
         REPP [apply $stripe $sinkr 1 23]]
     dict for {net column} $cross {
         apply $wire metal2 $signal [list [dict get $ends $net] $terminal_y [dict get $ends $net] $jog_low $column $jog_low]
@@ -426,6 +565,12 @@ proc draw_kildo_boost {} {
     place_device xcp sky130_fd_pr__cap_mim_m3_1 12.5 $upper w 22 l 22
     place_device xcn sky130_fd_pr__cap_mim_m3_1 37.6 $upper w 22 l 22
     place_device xcb sky130_fd_pr__cap_mim_m3_1 1.5 $lower w 22 l 22
+
+    # Bring VSNS to XDETECT's gate on metal3 from XCB's bottom plate
+    lassign [dict get $logic_pins xdetect] gate_x gate_y
+    set plate_y [expr {$lower + 21.9}]
+    via_stack $gate_x $gate_y metal2 metal3
+    apply $wire metal3 0.5 [list 2.0 $plate_y $gate_x $plate_y $gate_x $gate_y]
 
     # Bring each top plate out above its box and down to metal2
     set tap_y [expr {$mim_top + 1.6}]
@@ -455,14 +600,14 @@ proc draw_kildo_boost {} {
     apply $wire metal2 $signal [list $tail_x $tail_via $tail_x $top]
 
     # Draw the supply rails, edge columns and the VIN track over the resistors
-    set right [expr {$row_n_right + 1.75}]
-    paint_box metal1 1.3 $rail_bottom $right $rail_top
+    set right [expr {max($row_n_right, [lindex $limitn 2]) + 1.75}]
+    paint_box metal1 $left $rail_bottom $right $rail_top
     paint_box metal1 [expr {[lindex $repbiasp 0] - 0.3}] [expr {$vss_bar_top - 0.5}] $right $vss_bar_top
-    paint_box metal1 0 $vin_bottom $vin_right $top
+    paint_box metal1 $left $vin_bottom $vin_right $top
     set vin_y [expr {$terminal_y - 1.65}]
     paint_box metal1 0 [expr {$vin_y - 0.17}] [expr {[dict get $ends VIN] + 0.125}] [expr {$vin_y + 0.17}]
     paint_box metal1 [expr {[dict get $ends VIN] - 0.125}] $vin_y [expr {[dict get $ends VIN] + 0.125}] [expr {$terminal_y - 0.5}]
-    paint_box metal2 0 [expr {$vin_y - 0.3}] 1.0 $top
+    paint_box metal2 0 $vin_foot 1.0 $top
     via_stack 0.5 $vin_y metal1 metal2
     paint_box metal2 [expr {$right - 1.0}] $rail_bottom $right $top
     foreach dx {0.3 0.7} {
