@@ -90,10 +90,10 @@ same netlist with the boost coupling capacitors taken out of action, reaches
 worst. The whole table is written to `build/signoff/kildo/spec/table.md` by
 every run, and `signoff/pending` lists what is open.
 
-`signoff run signoff/kildo_core.toml` at the same commit is SIGNOFF PASS as well: no
-DRC violation in Magic's or KLayout's deck, an LVS match of 59 devices and
-10 ports, and the booster's row boost_dip at 17.2 uA at worst on the
-extraction (at least 12 uA).
+`signoff run signoff/kildo_core.toml` at commit 731f3b9, with the booster's
+hold drawn, is SIGNOFF PASS: no DRC violation in Magic's or KLayout's deck, an
+LVS match of 77 devices and 10 ports, and the booster's row boost_dip at
+16.6 uA at worst (ss_hot) on the extraction (at least 12 uA).
 
 ## Layout
 
@@ -103,7 +103,9 @@ The control core as `layout/kildo_core.tcl` draws it from the kit's device
 generators: from left to right the bias, the error amplifier with its
 common-centroid input pair, the booster with its filter resistors under the
 MIM capacitors, and the Miller array of nine MIM units beside the REF
-capacitor. Its area is 22,706 um2 (kildo_core.area_um2 of the LVS run above).
+capacitor. The booster's hold logic and its MOS capacitors form a column on
+the booster's left, and the hold switches sit next to the devices whose nodes
+they hold. The core's area is 24,519 um2 (kildo_core.area_um2 of the run above).
 `make layout` writes `build/gds/kildo_core.gds`; `make plot` renders the plot
 with KLayout's Python module.
 
