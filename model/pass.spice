@@ -6,13 +6,13 @@
 vpass_in pass_in 0 {vdd}
 vpass_sg pass_in pass_gate 0.6
 vpass_sd pass_in pass_out 0.6
-xpass pass_in pass_gate pass_out kildo_pass
+xpass pass_in pass_gate pass_out 0 kildo_pass
 
 * gate capacitance, gate driven from ground
 vcap_in cap_in 0 {vdd}
 vcap_gate cap_gate 0 {vdd - 0.6} ac 1
 vcap_out cap_out 0 1.2 ac 0
-xpass_cap cap_in cap_gate cap_out kildo_pass
+xpass_cap cap_in cap_gate cap_out 0 kildo_pass
 
 * divider
 .csparam vdd_now = {vdd}
