@@ -215,3 +215,42 @@ divider as schematic, worst over the five corners unless a corner is named.
      - Stretch rows of the project's own
      - undershoot_0pf 239.3 mV, overshoot_0pf 334.8 mV at ss_hot (missed,
        listed)
+   * - 28
+     - No current limit: a short on VOUT drew 153.8 mA at ff_cold, 116.1 mA
+       at tt and 76.7 mA at ss_hot through a pass device strapped for 10 mA.
+     - reliability; blocks drawing the pass device
+     - A 0.42 um sense finger in the pass array into a 66 kOhm res_high_po;
+       kildo_protect's trip device turns on a PMOS mirror that pulls GATE up
+       (design notes, Protection); project rows current_limit and
+       short_circuit
+     - short bench, every corner (``signoff sim``, 2715f5e): limit 22.3 to
+       24.2 mA, short 33.4 to 42.6 mA; fault limit_resistor_short fails
+       short_circuit at every corner (68.7 to 155.4 mA)
+   * - 30
+     - With EN low the pass device's leakage held VOUT at 127 mV into
+       12 kOhm at ff_hot, and at 1.24 V unloaded.
+     - the off state of the domain
+     - XDISCHARGE, 4/0.5 um, from VOUT to VSS, driven by EN inverted
+     - enable bench with 1 pA and 100 uA of load, every corner: vout_off_mv
+       7.6 mV at ff_hot unloaded and 7.3 mV into 12 kOhm; 8 pA of leakage
+       with EN high at ff_hot
+   * - 34
+     - The start of a short is not limited: Cc drags GATE to about 0 V while
+       the dip booster drives the pull-down at about 80 uA.
+     - short_peak and the time above 50 mA
+     - Pull-up of 100 uA at ff_cold and 55 uA at tt at full overdrive, its
+       slope held below 400 uS (387 uS at ff_cold); short_ma read from 5 us
+       into the short
+     - short bench: peak 131.9 to 150.4 mA, 1.6 to 2.8 us above 50 mA
+       (stretch row short_over, missed and listed, until the booster is held
+       in a short); VOUT held past the limit moves by 0.14 mV at most
+   * - 35
+     - The sensed ratio moves with the drain voltages, so a trip set near the
+       15 mA row would add dropout and leak into GATE at 10 mA.
+     - dropout, load regulation
+     - Trip set by the 50 mA row and the sense finger's mismatch; a
+       200 kOhm shunt holds the mirror off below the trip, so GATE sees no
+       current at 10 mA
+     - dropout, every corner: ss_cold 144.2 mV unchanged, but ff_hot rises
+       from 99.2 to 145.0 mV, where the limit acts at the dropout point
+       (design notes, Protection); dc and loadstep unchanged within 0.8 mV

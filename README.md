@@ -13,6 +13,13 @@ In the booster bench of `signoff run signoff/kildo.toml` at commit a083134 the
 tail rests at 0.47 to 0.59 uA over the corners and reaches 9 to 18 uA 20 ns
 into a 150 mV fall of VOUT.
 
+A current limit and an output discharge sit beside the pass device in
+kildo_protect. A sense finger in the pass array drives a resistor to VSS, and
+past the trip a PMOS mirror pulls GATE towards VIN. In the short bench
+(`signoff sim` at 2715f5e) VOUT falls 10% at a load of 22.3 to 24.2 mA, and a
+short on VOUT draws 33.4 to 42.6 mA over the corners. With EN low, an NMOS
+holds VOUT below 8 mV.
+
 The [datasheet](doc/datasheet.md) gives the electrical characteristics over
 the corners, the typical curves, the Verilog-A model and how to integrate the
 regulator.

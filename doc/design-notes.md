@@ -278,6 +278,81 @@ The model is still low by 10 to 15% over the corners: its dip booster rises
 about 3 ns ahead of the transistors'. Without the booster, in the fault's run
 above, it is within 2.3 to 7.4%.
 
+## Protection
+
+These figures come from `signoff sim signoff/kildo.toml short dropout iq
+loadstep stability --samples 0` at the five corners, at 2715f5e, on the
+extracted core, unless a run outside the repository is named.
+
+**The sense finger drew eleven times its share at light load.** A 0.64 um
+finger, a thousandth of the pass width, carried 1.1 uA beside 100 uA of load at
+tt, and the ground current rose from 3.56 to 4.66 uA. In the kit's models a
+narrow finger at L = 0.15 um has a far lower threshold in weak inversion than
+the pass device's 10 um fingers, and its drain near VSS adds barrier lowering
+that the pass device, at 0.6 V, does not see. The finger is now 0.42 um, the
+least width the kit draws: 0.28 uA at tt, and a ground current of 3.84 uA.
+
+**The sensed ratio moves with the drain voltages.** At tt the trip holds about
+15 uA of sense current, which is 22.7 mA of load at the knee, where VOUT is 10%
+low, and 35.9 mA in a short, where the pass device's drain is at 0 V while the
+finger's stays near 1 V. The short current is therefore 1.5 to 1.8 times the
+limit over the corners, and the 50 mA row, not the 15 mA row, sets the trip.
+
+**A trip device in weak inversion let the limit drift against the pass
+device.** With a 4/1 um trip device at 80 nA, the trip voltage fell about 10%
+from 0 to 70 C and the sense resistor rose 4%, so the trip current fell by
+about 13% while the sense current at the dropout point rose by about 20%. No
+trip then lay both above the dropout point at the hot corners and below 50 mA
+in a short at ff_cold. The trip device is now 0.5/2 um and trips at about 4.5
+uA, near its zero-temperature-coefficient current, where its gate voltage moves
+4% over the same range. A 200 kOhm shunt across the mirror diode keeps the
+mirror off until then, so the trip stays sharp. A mirror driven directly in
+weak inversion leaked the trip device's current, times ten, into GATE at 10 mA:
+28 nA at ss_hot and 42 nA at ff_hot. With the shunt the mirror sees at most 42
+mV at 10 mA.
+
+**A tapped sense resistor starved the pull-up at ss_cold.** Tapping the string
+so that the trip sat near 1.2 V on SENSE kept the limit off at every dropout
+point, but at VIN 1.6 V it left only 0.3 V across the finger in a short: 60 mA
+at ss_cold, and at most 14 uA of pull-up at tt.
+
+**The pull-up's slope bounds its strength.** The pull-up into GATE grows at
+most at the slope allowed near Rz and Cc's zero (under 400 uS, 387 uS at
+ff_cold) over the range between the trip and the highest SENSE voltage. It
+reaches 100 uA at ff_cold and 55 uA at tt with GATE at 0 V, but only 18 to 21
+uA at the ss corners, where VIN 1.6 V leaves SENSE about 0.15 V above the trip.
+When the short starts, the dip booster drives the amplifier's pull-down at 80
+uA or more for 2 to 3 us, and the limit balances it with about 70 mA in the
+pass device at ff_cold: 1.6 to 2.8 us above 50 mA over the corners, against the
+stretch row's 1 us. A booster held while VOUT is shorted removes that
+pull-down. The limit loop does not ring: VOUT held past the limit moves by at
+most 0.14 mV.
+
+**The limit acts at the dropout point at ff_hot.** With GATE at the rail near
+VIN 1.3 V, the finger at ff_hot carries as much as the trip allows, so the
+limit lifts GATE and the dropout rises from 99.2 to 145.0 mV, 0.7 mV above the
+worst corner before, ss_cold (144.2 mV, unchanged). The other corners move by 0
+to 3.1 mV. A higher trip would keep ff_hot clear, but the short current at
+ff_cold has no room for it, as the next entry shows.
+
+**The finger sets the mismatch of the limit.** Ten fixed-seed samples at
+ff_cold, in a DC run of the regulator with VOUT held at 0 V outside the
+repository, gave 38.6 to 48.8 mA of short current (mean 42.1 mA, sigma 3.1 mA),
+so mean plus 3 sigma is 51.5 mA, and a knee of 20.5 to 28.6 mA. The sense
+resistor's length balances the two rows on that spread, and neither row runs
+mismatch samples.
+
+**An estimated wire load on an unused node moved the dropout.** A 5 fF estimate
+left on a node that no device used any more made the operating point converge
+loosely, and the dropout at tt read 131 mV instead of 119 mV. Every estimate
+now sits on a node that a device uses.
+
+**The disabled output floated.** With EN low and no load, the pass device's
+leakage held VOUT at 1.24 V at ff_hot (enable bench, `--at iload=1p`, at
+7678b7f). XDISCHARGE now holds it at 7.6 mV unloaded and 7.3 mV into 12 kOhm at
+ff_hot, and under 0.2 mV at the other corners; with EN high it leaks 8 pA at
+ff_hot, in a DC run outside the repository.
+
 ## Benches
 
 **A measure window past the end of the run read zero.** ngspice clips a `meas`
