@@ -109,13 +109,13 @@ proc draw_kildo_boost {} {
 
     # Hold logic nfets left of the fold pair: name, w, l, gap after, gate and
     # drain nets. The gaps keep every column clear of the P side's columns.
-    set logic_left -14.52
+    set logic_left -17.88
     set left [expr {$logic_left - 0.6}]
     set logic_n {
-        xeninvn 0.42 0.5 0.6 EN ENB
+        xeninvn 0.42 0.15 0.7 EN ENB
         xreseten 0.42 0.15 0.5 ENB DELAY
-        xdetect 0.42 1 0.5 VSNS DET
-        xresetshort 0.42 0.15 0.54 DET DELAY
+        xdetect 0.42 1 1.31 VSNS DET
+        xresetshort 0.42 0.15 3.34 DET DELAY
         xinvertn 0.42 0.5 0.5 DELAY HOLDN
         xreadyn 1 0.5 0 HOLDN READY
     }
@@ -289,16 +289,20 @@ proc draw_kildo_boost {} {
     # Hold capacitors below the VSS rail, each on a VSS bar with its gate up
     # to its net's column: name, w, l, gate net, column, left edge
     lassign [dict get $nbox xeninvn] - - eninvn_right
-    lassign [dict get $nbox xreseten] reseten_left - reseten_right
-    lassign [dict get $nbox xdetect] detect_left
+    lassign [dict get $nbox xreseten] reseten_left
+    lassign [dict get $nbox xdetect] - - detect_right
+    lassign [dict get $nbox xresetshort] resetshort_left - resetshort_right
+    lassign [dict get $nbox xinvertn] invertn_left
     set det_x [lindex [dict get $logic_pins xdetect] 2]
     set delay_x [lindex [dict get $logic_pins xreseten] 2]
-    set cap_left [expr {$logic_left + 1.2}]
+    set ready_x [expr {($resetshort_right + $invertn_left) / 2.0}]
+    set cap_left [expr {$logic_left + 0.6}]
     set capacitors [list \
-        xdetcap 2 2 DET $det_x [expr {$det_x - 1.7}] \
-        xreppcap 4 8 REPP [expr {($reseten_right + $detect_left) / 2.0}] $cap_left \
+        xreppcap 4 8 REPP [expr {($detect_right + $resetshort_left) / 2.0}] $cap_left \
         xdelaycap 8 8 DELAY $delay_x $cap_left \
-        xpbcap 8 8 PB [expr {($eninvn_right + $reseten_left) / 2.0}] $cap_left]
+        xdetcap 2 2 DET $det_x [expr {$det_x - 1.7}] \
+        xreadycap 2 2 READY $ready_x [expr {$ready_x - 1.7}] \
+        xpbcap 8 16 PB [expr {($eninvn_right + $reseten_left) / 2.0}] $cap_left]
     set cap_top [expr {$rail_bottom - 0.6}]
     foreach {name w l net column x} $capacitors {
         set y [expr {$cap_top - $w - 1.26}]
@@ -322,14 +326,15 @@ proc draw_kildo_boost {} {
     }
     paint_box metal1 $left [expr {$cap_top + 0.8}] [expr {$left + 0.5}] [expr {$rail_bottom + 0.1}]
 
-    # Stand XDELAYFEED upright beside the capacitors: gate bar on its left to
-    # XPBCAP's gate, drain on top to XDELAYCAP's gate, source at the foot
+    # Stand XDELAYFEED upright at the column's right edge, beside XDELAYCAP,
+    # XDETCAP and XREADYCAP: drain on top to XDELAYCAP's gate, gate bar on its
+    # left down to XPBCAP's gate below it, source at the foot
     # The turned cell is moved by its n-well corner, 0.265 um outside the
     # generator's box, and its wiring offsets are taken from that corner.
     lassign [dict get $cbox xdelaycap] - - delaycap_right delaycap_top
-    lassign [dict get $cbox xpbcap] - - pbcap_right pbcap_top
+    lassign [dict get $cbox xpbcap] - - - pbcap_top
     place_device xdelayfeed sky130_fd_pr__pfet_01v8 0 0 w 1 l 16 nf 1 {*}$ring topc 1 botc 0
-    set feed_x [expr {$delaycap_right + 0.735}]
+    set feed_x -3.155
     set feed_y [expr {$delaycap_top - 17.6}]
     select cell xdelayfeed
     clockwise 270
@@ -337,18 +342,20 @@ proc draw_kildo_boost {} {
     select clear
     paint_box metal1 [expr {$delaycap_right - 0.8}] [expr {$delaycap_top - 0.625}] [expr {$feed_x + 0.3}] [expr {$delaycap_top - 0.395}]
     paint_box metal1 $feed_x [expr {$feed_y + 17.12}] [expr {$feed_x + 2.1}] [expr {$feed_y + 17.46}]
-    paint_box metal1 [expr {$pbcap_right - 0.8}] [expr {$pbcap_top - 0.625}] [expr {$feed_x + 0.895}] [expr {$pbcap_top - 0.395}]
+    paint_box metal1 [expr {$feed_x + 0.66}] [expr {$pbcap_top - 0.625}] [expr {$feed_x + 0.89}] [expr {$feed_y + 1.2}]
     via_stack [expr {$feed_x + 1.6}] [expr {$feed_y + 0.265}] li metal1
     paint_box metal1 [expr {$feed_x + 1.1}] [expr {$feed_y + 0.1}] 0.67 [expr {$feed_y + 0.95}]
     via_stack 0.5 [expr {$feed_y + 0.6}] metal1 metal2
     set vin_foot [expr {$feed_y + 0.3}]
 
     # P row: pfets with gates down and sources up to VIN, then the NB nfets
+    # Pfets on one well are kept 0.5 um apart, because at gaps from 0.53 to
+    # 1.8 um their n-wells no longer merge and break nwell.2a.
     set pfets {
         xrepp 2 0.5 2 0.5
-        xholdsp 1 0.5 1 0.5
+        xholdsp 4 0.15 1 0.5
         xholdbp 4 0.15 1 0.5
-        xlimitp 2.75 0.5 2 1.8
+        xlimitp 2.75 0.5 2 2.15
         xdip 2.75 0.5 8 1.8
         xholdgp 4 0.15 1 0.5
         xmirror 1.5 1 10 0.5
@@ -370,10 +377,12 @@ proc draw_kildo_boost {} {
     # Hold logic pfets left of the P row, each inverter over its nfet: name,
     # w, l, gap after, gate and drain nets
     set logic_p {
-        xeninvp 0.42 0.5 0.5 EN ENB
-        xdetload 0.42 4 1.8 PB DET
+        xeninvp 0.42 0.15 0.5 EN ENB
+        xenbcap 2 1.2 0.5 ENB VIN
+        xdeten 0.42 0.15 0.5 EN DET
+        xdetload 0.42 4 0.5 PB DET
         xinvertp 0.42 0.5 0.5 DELAY HOLDN
-        xreadyp 1 0.5 0 HOLDN READY
+        xreadyp 1 0.15 0 HOLDN READY
     }
     set x $logic_left
     foreach {name w l gap gate drain} $logic_p {
@@ -387,7 +396,7 @@ proc draw_kildo_boost {} {
     # Raise the pfet sources into the VIN rail and tie the VIN rings
     set sources {
         xrepp {0 2} xholdsp {0} xholdbp {0} xlimitp {0 2} xholdgp {0} xmirror {0 1 3 5 7 9 10}
-        xrepbiasn {0} xeninvp {0} xdetload {0} xinvertp {0} xreadyp {0}
+        xrepbiasn {0} xeninvp {0} xenbcap {0 1} xdeten {0} xdetload {0} xinvertp {0} xreadyp {0}
     }
     dict for {name list} $sources {
         set box [dict get $pbox $name]
@@ -433,13 +442,22 @@ proc draw_kildo_boost {} {
     }}
 
     # Wire the hold switches and the hold logic pfets
-    apply $gate_and_drain xholdsp 0.5 0 READY SP [expr {$row_p + 1.5}]
+    apply $gate_and_drain xholdsp 0.15 0 READY SP [expr {$row_p + 1.5}]
     apply $gate_and_drain xholdbp 0.15 0 READY BP [expr {$row_p + 1.5}]
     apply $gate_and_drain xholdgp 0.15 0 READY GP [expr {$row_p + 1.5}]
+    # XENBCAP's drain stripe is a second VIN source, so only its gate goes down.
     foreach {name w l gap gate drain} $logic_p {
-        apply $gate_and_drain $name $l 0 $gate $drain [expr {$row_p + 0.835 + $w / 2.0}]
+        if {$drain eq "VIN"} {
+            set box [dict get $pbox $name]
+            apply $bar $box $l 0 0 0
+            set gate_x [apply $stripe $box $l 0]
+            apply $gate_down $gate_x
+            lappend taps $gate $gate_x $gate_below
+        } else {
+            apply $gate_and_drain $name $l 0 $gate $drain [expr {$row_p + 0.835 + $w / 2.0}]
+        }
     }
-    set en_x [apply $stripe [dict get $pbox xeninvp] 0.5 0]
+    set en_x [expr {[apply $stripe [dict get $pbox xeninvp] 0.15 0] - 0.2}]
     lappend taps EN $en_x $top
 
     # Wire XLIMITP: PB gate down, SP drain down
