@@ -90,10 +90,10 @@ same netlist with the boost coupling capacitors taken out of action, reaches
 worst. The whole table is written to `build/signoff/kildo/spec/table.md` by
 every run, and `signoff/pending` lists what is open.
 
-`signoff run signoff/kildo_core.toml` at commit 731f3b9, with the booster's
-hold drawn, is SIGNOFF PASS: no DRC violation in Magic's or KLayout's deck, an
-LVS match of 77 devices and 10 ports, and the booster's row boost_dip at
-16.6 uA at worst (ss_hot) on the extraction (at least 12 uA).
+`signoff run signoff/kildo_core.toml` at commit cc08409, with the booster
+drawn to its current schematic, is SIGNOFF PASS: no DRC violation in Magic's or
+KLayout's deck, an LVS match of 80 devices and 10 ports, and the booster's row
+boost_dip at 16.6 uA at worst (ss_hot) on the extraction (at least 12 uA).
 
 ## Layout
 
@@ -105,7 +105,7 @@ common-centroid input pair, the booster with its filter resistors under the
 MIM capacitors, and the Miller array of nine MIM units beside the REF
 capacitor. The booster's hold logic and its MOS capacitors form a column on
 the booster's left, and the hold switches sit next to the devices whose nodes
-they hold. The core's area is 24,519 um2 (kildo_core.area_um2 of the run above).
+they hold. The core's area is 24,831 um2 (kildo_core.area_um2 of the run above).
 `make layout` writes `build/gds/kildo_core.gds`; `make plot` renders the plot
 with KLayout's Python module.
 
