@@ -27,9 +27,9 @@ XDIODE mirror mirror VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 p
 XLIMIT GATE mirror VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Invert EN for the discharge
-* minimum inverter, as in kildo_bias
-XINVERTP enb EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XINVERTN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum length, so the EN edge barely kicks enb past the rails
+XINVERTP enb EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVERTN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Discharge VOUT while EN is low
 * 4 um holds VOUT to 8 mV against the pass device's leakage at ff_hot;
