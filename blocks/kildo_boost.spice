@@ -116,8 +116,10 @@ XRESETEN DELAY ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.
 XRESETSHORT DELAY DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * refill the delay
-* about 25 nA into 0.54 pF releases the hold some 20 us after VOUT is up
-XDELAYFEED DELAY PB VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 14 nA into 0.54 pF releases the hold some 35 us after VOUT is up
+* The kit's pfet bin for 1 to 3 um wide, 8 to 20 um long devices has a negative
+* Pclm at the ss corner, which stops ngspice, so this one is 0.55 um wide.
+XDELAYFEED DELAY PB VIN VIN sky130_fd_pr__pfet_01v8 W=0.55 L=16 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XDELAYCAP VSS DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * square up the release

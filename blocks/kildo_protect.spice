@@ -36,11 +36,22 @@ XINVERTN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 * 0.5 um long, so it leaks 8 pA with EN high there
 XDISCHARGE VOUT enb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Hold GATE at VIN while the amplifier's bias starts
+* For about 2 us after EN rises nothing pulls GATE down, and the pass device's
+* leakage at ff_hot lifts VOUT, which carries GATE above VIN through Cc. XGATEHOLD
+* keeps GATE on VIN until SLOW has charged through 2.4 MOhm into 1.2 pF.
+XSLOWP slowfeed enb VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSLOW slowfeed slow VSS sky130_fd_pr__res_high_po w=0.35 l=2400
+XSLOWN slow enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSLOWCAP VIN slow VIN VIN sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XGATEHOLD GATE slow VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * estimated wiring
 Cmirror mirror VSS 10f
 Cdegeneration degeneration VSS 5f
 Cgate GATE VSS 10f
 Csense SENSE VSS 5f
 Cenb enb VSS 5f
+Cslow slow VSS 5f
 
 .ends kildo_protect

@@ -333,7 +333,7 @@ proc draw_kildo_boost {} {
     # generator's box, and its wiring offsets are taken from that corner.
     lassign [dict get $cbox xdelaycap] - - delaycap_right delaycap_top
     lassign [dict get $cbox xpbcap] - - - pbcap_top
-    place_device xdelayfeed sky130_fd_pr__pfet_01v8 0 0 w 1 l 16 nf 1 {*}$ring topc 1 botc 0
+    place_device xdelayfeed sky130_fd_pr__pfet_01v8 0 0 w 0.55 l 16 nf 1 {*}$ring topc 1 botc 0
     set feed_x -3.155
     set feed_y [expr {$delaycap_top - 17.6}]
     select cell xdelayfeed
