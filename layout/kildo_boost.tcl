@@ -110,7 +110,8 @@ proc draw_kildo_boost {} {
     # Hold logic nfets left of the fold pair: name, w, l, gap after, gate and
     # drain nets. The gaps keep every column clear of the P side's columns.
     set logic_left -17.88
-    set left [expr {$logic_left - 0.6}]
+    set delaypcap_width 5.0
+    set left [expr {$logic_left - $delaypcap_width - 0.6}]
     set logic_n {
         xeninvn 0.42 0.15 0.7 EN ENB
         xreseten 0.42 0.15 0.5 ENB DELAY
@@ -300,8 +301,8 @@ proc draw_kildo_boost {} {
     set capacitors [list \
         xreppcap 4 8 REPP [expr {($detect_right + $resetshort_left) / 2.0}] $cap_left \
         xdelaycap 8 8 DELAY $delay_x $cap_left \
-        xdetcap 2 2 DET $det_x [expr {$det_x - 1.7}] \
-        xreadycap 2 2 READY $ready_x [expr {$ready_x - 1.7}] \
+        xdetcap 3 3 DET $det_x [expr {$det_x - 2.2}] \
+        xreadycap 4 4 READY $ready_x [expr {$ready_x - 2.7}] \
         xpbcap 8 16 PB [expr {($eninvn_right + $reseten_left) / 2.0}] $cap_left]
     set cap_top [expr {$rail_bottom - 0.6}]
     foreach {name w l net column x} $capacitors {
@@ -377,6 +378,7 @@ proc draw_kildo_boost {} {
     # Hold logic pfets left of the P row, each inverter over its nfet: name,
     # w, l, gap after, gate and drain nets
     set logic_p {
+        xdelaypcap 2 3 0.5 DELAY VIN
         xeninvp 0.42 0.15 0.5 EN ENB
         xenbcap 2 1.2 0.5 ENB VIN
         xdeten 0.42 0.15 0.5 EN DET
@@ -384,7 +386,7 @@ proc draw_kildo_boost {} {
         xinvertp 0.42 0.5 0.5 DELAY HOLDN
         xreadyp 1 0.15 0 HOLDN READY
     }
-    set x $logic_left
+    set x [expr {$logic_left - $delaypcap_width}]
     foreach {name w l gap gate drain} $logic_p {
         set box [place_device $name sky130_fd_pr__pfet_01v8 $x $row_p \
             w $w l $l nf 1 {*}$ring topc 0 botc 1]
@@ -396,7 +398,7 @@ proc draw_kildo_boost {} {
     # Raise the pfet sources into the VIN rail and tie the VIN rings
     set sources {
         xrepp {0 2} xholdsp {0} xholdbp {0} xlimitp {0 2} xholdgp {0} xmirror {0 1 3 5 7 9 10}
-        xrepbiasn {0} xeninvp {0} xenbcap {0 1} xdeten {0} xdetload {0} xinvertp {0} xreadyp {0}
+        xrepbiasn {0} xdelaypcap {0 1} xeninvp {0} xenbcap {0 1} xdeten {0} xdetload {0} xinvertp {0} xreadyp {0}
     }
     dict for {name list} $sources {
         set box [dict get $pbox $name]
@@ -445,7 +447,7 @@ proc draw_kildo_boost {} {
     apply $gate_and_drain xholdsp 0.15 0 READY SP [expr {$row_p + 1.5}]
     apply $gate_and_drain xholdbp 0.15 0 READY BP [expr {$row_p + 1.5}]
     apply $gate_and_drain xholdgp 0.15 0 READY GP [expr {$row_p + 1.5}]
-    # XENBCAP's drain stripe is a second VIN source, so only its gate goes down.
+    # A capacitor's drain stripe is a second VIN source, so only its gate goes down.
     foreach {name w l gap gate drain} $logic_p {
         if {$drain eq "VIN"} {
             set box [dict get $pbox $name]
