@@ -102,8 +102,9 @@ XENINVN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 XENBCAP VIN ENB VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * detect a shorted output
-* about 40 nA, the only standing current of the hold
-XDETLOAD DET PB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 18 nA, the only standing current of the hold; 20 um long to keep the
+* ground current within 0.3 uA of the design before protection
+XDETLOAD DET PB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hold DET at VIN while EN is low, where nothing else drives it
 XDETEN DET EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDETECT DET VSNS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -121,8 +122,8 @@ XRESETSHORT DELAY DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as
 * Pclm at the ss corner, which stops ngspice, so this one is 0.55 um wide.
 XDELAYFEED DELAY PB VIN VIN sky130_fd_pr__pfet_01v8 W=0.55 L=16 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XDELAYCAP VSS DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 50 fF that holds while DELAY sits near VSS, where XDELAYCAP has no channel
-XDELAYPCAP VIN DELAY VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 100 fF that holds while DELAY sits near VSS, where XDELAYCAP has no channel
+XDELAYPCAP VIN DELAY VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * square up the release
 XINVERTP HOLDN DELAY VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -109,14 +109,14 @@ proc draw_kildo_boost {} {
 
     # Hold logic nfets left of the fold pair: name, w, l, gap after, gate and
     # drain nets. The gaps keep every column clear of the P side's columns.
-    set logic_left -17.88
-    set delaypcap_width 5.0
+    set logic_left -33.88
+    set delaypcap_width 8.0
     set left [expr {$logic_left - $delaypcap_width - 0.6}]
     set logic_n {
         xeninvn 0.42 0.15 0.7 EN ENB
         xreseten 0.42 0.15 0.5 ENB DELAY
         xdetect 0.42 1 1.31 VSNS DET
-        xresetshort 0.42 0.15 3.34 DET DELAY
+        xresetshort 0.42 0.15 19.34 DET DELAY
         xinvertn 0.42 0.5 0.5 DELAY HOLDN
         xreadyn 1 0.5 0 HOLDN READY
     }
@@ -333,7 +333,7 @@ proc draw_kildo_boost {} {
     # The turned cell is moved by its n-well corner, 0.265 um outside the
     # generator's box, and its wiring offsets are taken from that corner.
     lassign [dict get $cbox xdelaycap] - - delaycap_right delaycap_top
-    lassign [dict get $cbox xpbcap] - - - pbcap_top
+    lassign [dict get $cbox xpbcap] - - pbcap_right pbcap_top
     place_device xdelayfeed sky130_fd_pr__pfet_01v8 0 0 w 0.55 l 16 nf 1 {*}$ring topc 1 botc 0
     set feed_x -3.155
     set feed_y [expr {$delaycap_top - 17.6}]
@@ -344,6 +344,7 @@ proc draw_kildo_boost {} {
     paint_box metal1 [expr {$delaycap_right - 0.8}] [expr {$delaycap_top - 0.625}] [expr {$feed_x + 0.3}] [expr {$delaycap_top - 0.395}]
     paint_box metal1 $feed_x [expr {$feed_y + 17.12}] [expr {$feed_x + 2.1}] [expr {$feed_y + 17.46}]
     paint_box metal1 [expr {$feed_x + 0.66}] [expr {$pbcap_top - 0.625}] [expr {$feed_x + 0.89}] [expr {$feed_y + 1.2}]
+    paint_box metal1 [expr {$pbcap_right - 0.8}] [expr {$pbcap_top - 0.625}] [expr {$feed_x + 0.89}] [expr {$pbcap_top - 0.395}]
     via_stack [expr {$feed_x + 1.6}] [expr {$feed_y + 0.265}] li metal1
     paint_box metal1 [expr {$feed_x + 1.1}] [expr {$feed_y + 0.1}] 0.67 [expr {$feed_y + 0.95}]
     via_stack 0.5 [expr {$feed_y + 0.6}] metal1 metal2
@@ -378,11 +379,11 @@ proc draw_kildo_boost {} {
     # Hold logic pfets left of the P row, each inverter over its nfet: name,
     # w, l, gap after, gate and drain nets
     set logic_p {
-        xdelaypcap 2 3 0.5 DELAY VIN
+        xdelaypcap 2 6 0.5 DELAY VIN
         xeninvp 0.42 0.15 0.5 EN ENB
         xenbcap 2 1.2 0.5 ENB VIN
         xdeten 0.42 0.15 0.5 EN DET
-        xdetload 0.42 4 0.5 PB DET
+        xdetload 0.42 20 0.5 PB DET
         xinvertp 0.42 0.5 0.5 DELAY HOLDN
         xreadyp 1 0.15 0 HOLDN READY
     }

@@ -280,6 +280,69 @@ above, it is within 2.3 to 7.4%.
 
 ## Protection
 
+### Booster hold
+
+The figures of this part come from ngspice runs of a scratch enable, pulse and
+short deck kept outside the repository, on the schematic core at the corner
+named, unless `signoff run signoff/kildo.toml` at @RUN@ (the extracted core)
+is named.
+
+**Every enable lifted the dip booster's gate 0.65 V above VIN.** With EN low,
+GP and BP rested at VIN while VOUT sat at 0 V, so their 1 pF filter capacitors
+held VIN. When VOUT rose, the capacitors carried GP to 2.60 V and BP to
+2.79 V at ff_cold, over a FOLD near 0 V, and the replica node REPP can only
+source current, so GP took microseconds to come back. GP, BP and SP are now held
+at VIN and GN at VSS while EN is low or VOUT is below an NMOS threshold, and a
+delay releases them once VOUT is up, so the capacitors take up VOUT's rise with
+their nodes on the rails.
+
+**A release before VOUT had settled still lifted GP above VIN.** With the
+boosters held, VOUT rises at about 0.1 V/us on enable, and a first 5 us delay
+released GP at VOUT 0.9 V: GP then reached 2.01 V at ff_cold. The delay now
+runs for about 35 us after VOUT passes the detector's threshold.
+
+**At VIN 1.95 V the rating leaves 10 mV, and the EN edges used it up.** The
+first complete hold kept GP and BP at the rail, but the EN edges kicked other
+nodes past it at ff_cold: PB by 56 mV and REPP by 44 mV above VIN as the bias
+turned on, SP to 2.19 V after EN fell (PB's rise through XLIMITP's gate, with SP
+floating), DET to -0.31 V, the inner node of a NAND to -0.06 V, and inverter
+outputs by 15 to 35 mV through their gate-to-drain charge. The fixes, tried one
+at a time: MOS capacitors on PB (1.1 pF), REPP, DET, ENB, READY and DELAY; a
+hold switch on SP; XDETEN to tie DET while disabled; an inverter in place of the
+NAND; and minimum length on the logic devices that see fast edges. On the
+schematic the enable bench then stays within 1.959 V at ff_cold and ff_hot.
+
+**The extraction added its own kicks.** On the drawn core READY sits beside
+HOLDN's track, and DELAY, whose NMOS capacitor has no channel near VSS, was
+pulled 12 mV below it when DET fell. Larger capacitors on READY (134 fF) and
+DET (76 fF) and a PMOS capacitor on DELAY brought the worst figure from 1.970 to
+1.961 V (`signoff sim signoff/kildo.toml enable` at ff_cold and ff_hot). It is
+still 1.3 mV over the 1.96 V row, so stress_enable is listed in
+`signoff/pending`.
+
+**The trapezoidal rule rang on the hold's edges.** READY read 54 mV below VSS
+at ff_cold with ngspice's default integration and not with Gear. The enable,
+start-up and short benches integrate with Gear.
+
+**A pfet bin stopped the model bench at ss.** The kit's pfet_01v8 bin for 1 to
+3 um wide, 8 to 20 um long devices has a negative Pclm at the ss corner, and a
+1/16 um XDELAYFEED stopped ngspice in the model bench's booster deck at ss_cold
+and ss_hot. XDELAYFEED is now 0.55 um wide, in the next bin.
+
+**A hard short over-stresses the booster before any clamp can act.** The
+short's 1.2 V step couples through the filter capacitors onto GP (-0.13 V, so
+XDIP's gate to source is 2.08 V), GN (-0.6 V) and, through XRN within 25 ns,
+REPN (-0.4 V, so XREPBIASN sees 2.35 V), and Cc carries GATE below VSS (the
+pass device's gate to source 2.11 V at ss_cold). On release the held GP rises
+above VIN by the drop across its switch. Hold switches of 5/0.15 um gave
+2.35 V at ff_cold and 2.07 V on release, 10/0.15 um switches 2.35 V and
+2.02 V, and the drawn 4/0.15 um switches @SHORT@. No device of this topology can
+answer a 1 ns step in time, so the row is listed as out of reach. The hold does
+stop the dip booster within about a microsecond of a short, which took the time
+above 50 mA from 1.6 to 2.8 us to @OVER@.
+
+### Current limit and discharge
+
 These figures come from `signoff sim signoff/kildo.toml short dropout iq
 loadstep stability --samples 0` at the five corners, at 2715f5e, on the
 extracted core, unless a run outside the repository is named.
@@ -352,6 +415,16 @@ leakage held VOUT at 1.24 V at ff_hot (enable bench, `--at iload=1p`, at
 7678b7f). XDISCHARGE now holds it at 7.6 mV unloaded and 7.3 mV into 12 kOhm at
 ff_hot, and under 0.2 mV at the other corners; with EN high it leaks 8 pA at
 ff_hot, in a DC run outside the repository.
+
+**Pass leakage lifted GATE above VIN on enable.** For about 2 us after EN
+rises the amplifier's bias is still starting, so nothing pulls GATE down, while
+the pass device's leakage at ff_hot (about 7.5 uA) lifts VOUT, which carries
+GATE above VIN through Cc: the sense finger's gate to drain reached 2.018 V with
+no load and 1.998 V at 100 uA (`signoff run signoff/kildo.toml` at 1da28c1). A
+current into FOLD to raise the tail during the hold left it at 2.013 V, and a
+slow release of the discharge device moved the excess to its inverter
+(2.127 V). A clamp from GATE to VIN that stays on until SLOW has charged through
+2.4 MOhm into 1.2 pF brings it to 1.960 V.
 
 ## Benches
 
