@@ -102,9 +102,10 @@ XENINVN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 XENBCAP VIN ENB VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * detect a shorted output
-* about 18 nA, the only standing current of the hold; 20 um long to keep the
-* ground current within 0.3 uA of the design before protection
-XDETLOAD DET PB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 18 nA, the only standing current of the hold; 19 um long to keep the
+* ground current within 0.3 uA of the design before protection, and short of
+* 20 um, where the kit's narrow pfet bin has a negative Pclm at the ss corner
+XDETLOAD DET PB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hold DET at VIN while EN is low, where nothing else drives it
 XDETEN DET EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDETECT DET VSNS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

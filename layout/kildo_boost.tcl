@@ -109,14 +109,14 @@ proc draw_kildo_boost {} {
 
     # Hold logic nfets left of the fold pair: name, w, l, gap after, gate and
     # drain nets. The gaps keep every column clear of the P side's columns.
-    set logic_left -33.88
+    set logic_left -32.88
     set delaypcap_width 8.0
     set left [expr {$logic_left - $delaypcap_width - 0.6}]
     set logic_n {
         xeninvn 0.42 0.15 0.7 EN ENB
         xreseten 0.42 0.15 0.5 ENB DELAY
         xdetect 0.42 1 1.31 VSNS DET
-        xresetshort 0.42 0.15 19.34 DET DELAY
+        xresetshort 0.42 0.15 18.34 DET DELAY
         xinvertn 0.42 0.5 0.5 DELAY HOLDN
         xreadyn 1 0.5 0 HOLDN READY
     }
@@ -383,7 +383,7 @@ proc draw_kildo_boost {} {
         xeninvp 0.42 0.15 0.5 EN ENB
         xenbcap 2 1.2 0.5 ENB VIN
         xdeten 0.42 0.15 0.5 EN DET
-        xdetload 0.42 20 0.5 PB DET
+        xdetload 0.42 19 0.5 PB DET
         xinvertp 0.42 0.5 0.5 DELAY HOLDN
         xreadyp 1 0.15 0 HOLDN READY
     }

@@ -316,9 +316,17 @@ schematic the enable bench then stays within 1.959 V at ff_cold and ff_hot.
 HOLDN's track, and DELAY, whose NMOS capacitor has no channel near VSS, was
 pulled 12 mV below it when DET fell. Larger capacitors on READY (134 fF) and
 DET (76 fF) and a PMOS capacitor on DELAY brought the worst figure from 1.970 to
-1.961 V (`signoff sim signoff/kildo.toml enable` at ff_cold and ff_hot). It is
-still 1.3 mV over the 1.96 V row, so stress_enable is listed in
+1.961 V (`signoff sim signoff/kildo.toml enable` at ff_cold and ff_hot). The
+longer XDETLOAD of the next entry lengthened the DET and DELAY tracks side by
+side, and the figure settled at 1.962 V with a 100 fF capacitor on DELAY. It is
+still 2 mV over the 1.96 V row, so stress_enable is listed in
 `signoff/pending`.
+
+**The short detector cost too much ground current.** XDETLOAD, 0.42/4 um,
+carried about 90 nA at tt, and with the sense finger the ground current reached
+3.929 uA on the extracted core at 1da28c1, 0.37 uA above the 3.56 uA of the
+design before protection. At 0.42/20 um it carries about 18 nA and the ground
+current is @IQ@ uA. DET then takes several microseconds to rise in a short.
 
 **The trapezoidal rule rang on the hold's edges.** READY read 54 mV below VSS
 at ff_cold with ngspice's default integration and not with Gear. The enable,
@@ -337,9 +345,10 @@ pass device's gate to source 2.11 V at ss_cold). On release the held GP rises
 above VIN by the drop across its switch. Hold switches of 5/0.15 um gave
 2.35 V at ff_cold and 2.07 V on release, 10/0.15 um switches 2.35 V and
 2.02 V, and the drawn 4/0.15 um switches @SHORT@. No device of this topology can
-answer a 1 ns step in time, so the row is listed as out of reach. The hold does
-stop the dip booster within about a microsecond of a short, which took the time
-above 50 mA from 1.6 to 2.8 us to @OVER@.
+answer a 1 ns step in time, so the row is listed. With the 18 nA detector the
+hold stops the dip booster only after a few microseconds of a short, so the time
+above 50 mA stays at @OVER@ (stretch row, listed); with the 90 nA detector it
+was 0.45 to 0.80 us.
 
 ### Current limit and discharge
 
