@@ -51,19 +51,29 @@ profile: layout | build
 	@status=0; tclsh model/profile.tcl tt ss_hot > build/profile.log 2>&1 || status=$$?; \
 	  cat build/profile.log; exit $$status
 
-# each configuration whole; OPEN passes only because everything open is listed
+# each configuration whole, side by side, because the core's run fits in the
+# cores that the models run leaves idle; OPEN passes only because everything
+# open is listed
 signoff: | build
-	@set -e; for config in $(CONFIGS); do \
-	  status=; \
+	@set -e; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/signoff-$$name.status; \
+	  echo "== signoff run $$config, logged in build/signoff-$$name.log"; \
+	  (signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status) & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || status=$$?; \
-	  tail -n 60 build/signoff-$$(basename $$config .toml).log; \
-	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  tail -n 60 build/signoff-$$name.log; \
+	  status=$$(cat build/signoff-$$name.status); \
+	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) echo "$$config: $$verdict"; exit 1 ;; \
 	  esac; \
-	  if [ -n "$$status" ]; then echo "$$config: exit $$status"; exit 1; fi; \
+	  if [ "$$status" != 0 ]; then echo "$$config: exit $$status"; exit 1; fi; \
 	done
 
 # every short bench once at each crossing of the ranges, outside CI

@@ -16,7 +16,8 @@ set line_count = 0
 set line_sweeps = 3
 foreach load 100u 1m 10m
   alter @iload[dc] = $load
-  dc vvin 1.6 1.95 0.01
+  * step 25 mV, because VOUT is smooth in VIN and its extremes lie at the ends
+  dc vvin 1.6 1.95 0.025
   let line_out = v(vout)
   .include dc.meas
 end
