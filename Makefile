@@ -22,6 +22,7 @@ test: unit layout signoff
 unit:
 	tclsh tests/run_tests.tcl
 	tclsh tests/model_fit.tcl
+	tclsh tests/stress_list.tcl
 
 # control core from the kit's device generators
 layout: build/gds/kildo_core.gds
