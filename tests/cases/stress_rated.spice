@@ -6,6 +6,8 @@
 * expect stress_gd_v 1.95 0.001
 * expect stress_ds_v 1.95 0.001
 * expect stress_us 5 0.01
+* expect stress_over_ns 0 0.001
+* expect stress_longest_ns 0 0.001
 vvin vin 0 PWL(0 0 5u 1.95 20u 1.95)
 .control
 set num_threads=1
