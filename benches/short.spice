@@ -34,11 +34,13 @@ xclock2 0 edge_clock td=30u
 .options method=gear
 
 .control
-save v(vout) i(vpin)
+save v(vout) v(vin) i(vpin) v(xdut.xcore.xboost_holdn)
 .include stress_devices.meas
 tran 10n 150u
 let short_out = v(vout)
 let short_pin = i(vpin)
+let short_hold = v(xdut.xcore.xboost_holdn)
+let short_hold_level = 0.5 * mean(v(vin))
 let short_start = 10e-6
 let short_release = 30e-6
 let ramp_start = 90e-6
