@@ -1,0 +1,19 @@
+* DC short-circuit measurement, output that never folds
+* VOUT sags only 5% by the end of the sweep, so no limit may print.
+* expect-missing limit_ma
+vg g 0 8.333m
+bout out 0 v = pwl(v(g), 8.333m,1.2, 60m,1.14)
+bpin pin 0 v = v(out) * v(g)
+vshort_out short_out 0 0.4m
+vshort_pin short_pin 0 80m
+.control
+op
+set short_plot = $curplot
+dc vg 8.333m 60m 4m
+let limit_out = v(out)
+let limit_pin = v(pin)
+let short_out = {$short_plot}.v(short_out)
+let short_pin = {$short_plot}.v(short_pin)
+.include ../../benches/short_dc.meas
+.endc
+.end
