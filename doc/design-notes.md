@@ -411,8 +411,57 @@ ff_cold has no room for it, as the next entry shows.
 ff_cold, in a DC run of the regulator with VOUT held at 0 V outside the
 repository, gave 38.6 to 48.8 mA of short current (mean 42.1 mA, sigma 3.1 mA),
 so mean plus 3 sigma is 51.5 mA, and a knee of 20.5 to 28.6 mA. The sense
-resistor's length balances the two rows on that spread, and neither row runs
-mismatch samples.
+resistor's length balances the two rows on that spread.
+
+**The rows did not see the finger's spread.** short_circuit and current_limit
+judged the nominal transistors only, so the spread above was unchecked. The
+short bench takes about 28 s a run, too long for 30 samples at five corners,
+so the short_dc bench takes both figures at DC in about 5 s. It holds VOUT at
+0 V through 10 mOhm in an operating point, and sweeps a conductance load from
+10 mA at 1.2 V to 60 mS in 4 mS steps. The project rows short_circuit_mismatch
+and current_limit_mismatch hold mean plus and mean minus 3 sigma of 30
+samples at every corner.
+
+The booster's hold has engaged in the operating point, as it has in the short
+bench a few microseconds into the short, so the two short currents agree within
+0.01% at every corner (35.38 mA at tt and 42.12 mA at ff_cold in both, `signoff
+sim signoff/kildo.toml short` and `short_dc` with `--samples 0 -j 2` at the
+five corners, at 383caa7). The DC knee is 2.6 to 6.0% lower than the short
+bench's (21.42 against 22.39 mA at tt, 23.23 against 23.86 mA at ff_cold),
+because the bench's 40 us ramp pulls VOUT down fast enough to work the dip
+booster, whose extra pull-down the limit must then balance. With the 140 um
+resistor, a ramp ten times slower gave 21.86 mA at tt, against 21.81 mA from a
+0.25 mS sweep, both in copies of the decks outside the repository. The 4 mS
+step reads the knee 0.14 to 0.54% lower than the 0.25 mS step.
+
+With the 140 um sense resistor the 30 samples held both rows, but the short
+at ff_cold came within 1.22 mA (0.58 sigma) of 50 mA while the limit at ss_hot
+kept 1.49 mA (1.0 sigma) above 15 mA. Both figures scale with the sense
+resistor's conductance, so XRSENSE is now 142 um (67 kOhm at tt), which leaves
+0.79 sigma on the short and 0.83 sigma on the limit. A second sense finger
+would cut the spread by about a square root of two, but it raised the ground
+current at tt from 3.86 to 4.12 uA in the iq bench, over the design's budget
+of 3.86 uA. The table gives `signoff sim signoff/kildo.toml short_dc --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 2` at 875bf14 (140 um) and
+383caa7 (142 um).
+
+| Corner | Short, mean + 3 sigma, 140 um | 142 um | Limit, mean - 3 sigma, 140 um | 142 um |
+|---|---|---|---|---|
+| tt | 41.97 mA | 41.52 mA | 16.73 mA | 16.44 mA |
+| ss_cold | 43.10 mA | 42.58 mA | 17.96 mA | 17.61 mA |
+| ss_hot | 38.03 mA | 37.57 mA | 16.49 mA | 16.22 mA |
+| ff_cold | 48.78 mA | 48.33 mA | 18.52 mA | 18.21 mA |
+| ff_hot | 41.98 mA | 41.60 mA | 17.29 mA | 17.02 mA |
+
+The longer resistor raises the dropout at ff_hot from 145.3 to 148.3 mV, which
+makes ff_hot the worst corner ahead of ss_cold (144.2 mV), and leaves the
+ground current at tt at 3.859 uA (`signoff sim signoff/kildo.toml dropout iq
+--samples 0 -j 2` at the five corners, at 875bf14 and 383caa7). In the short
+bench at 383caa7 the limit is 22.0 to 23.9 mA and the short 31.8 to 42.1 mA
+over the corners, against 22.3 to 24.2 mA and 32.2 to 42.5 mA at 31c27fb,
+which has the 140 um resistor. The VOUT rows still hold at 383caa7, with
+1.1883 V at ss_cold and 1.2194 V at ff_hot (`signoff sim signoff/kildo.toml dc
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 2`).
 
 **An estimated wire load on an unused node moved the dropout.** A 5 fF estimate
 left on a node that no device used any more made the operating point converge
@@ -441,6 +490,12 @@ slow release of the discharge device moved the excess to its inverter
 window to the data, so a transient stopped at 45 us gave a settled level of 0 V
 instead of an error. The measurement files now refuse a run that ends before
 their last window.
+
+**A crossing in the first step of a DC sweep was misplaced.** A `meas find ...
+when` whose crossing lay between the first two points of a DC sweep returned a
+point outside the sweep, or a wrong one inside it, while the same crossing one
+step later read correctly. The short_dc sweep starts at 10 mA, far below the
+knee, and its measurement refuses a knee within the first step.
 
 **String tests in the control language compared vectors.** `if $side eq 'dut'`
 looked up vectors named after the words and picked the wrong branch; the
