@@ -29,8 +29,8 @@ set short_plot = $curplot
 
 * sweep the load from 10 mA at 1.2 V past the limit
 * Step 4 mS, because every point of this sweep needs gmin stepping, about 0.3 s
-* each. The coarse step reads the knee up to 0.6% low, and the knee lies about
-* 4% below the short bench's, whose ramp works the dip booster while VOUT falls.
+* each. The coarse step reads the knee up to 0.6% low, and the knee lies 3 to 6%
+* below the short bench's, whose ramp works the dip booster while VOUT falls.
 dc vload_g 8.333m 60m 4m
 let limit_out = v(vout)
 let limit_pin = i(vpin)
