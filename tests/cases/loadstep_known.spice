@@ -44,6 +44,7 @@ let base_foldr = v(n_foldr_base)
 let edge_first = 10e-6
 let edge_second = 30e-6
 let edge_stop = 50e-6
+set step_sides = ( dut base )
 .include ../../benches/loadstep.meas
 .endc
 .end

@@ -20,6 +20,7 @@ let base_foldr = v(n_flat)
 let edge_first = 10e-6
 let edge_second = 30e-6
 let edge_stop = 50e-6
+set step_sides = ( dut base )
 .include ../../benches/loadstep.meas
 .endc
 .end
