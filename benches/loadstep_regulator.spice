@@ -10,6 +10,7 @@ xdut vin 0 vout vref ibias vin kildo_ldo
 iload vout 0 PWL(0 {light} 10u {light} 10.1u {heavy} 30u {heavy} 30.1u {light})
 cload vout 0 {cload}
 
-* step at most 1 ns for the 500 ns from each edge
-xclock1 0 edge_clock td=10u
-xclock2 0 edge_clock td=30u
+* step at most 1 ns for the 300 ns from each edge, which holds every extreme
+* of both regulators (the latest, the baseline's overshoot, within 210 ns)
+xclock1 0 edge_clock td=10u span=300n
+xclock2 0 edge_clock td=30u span=300n
