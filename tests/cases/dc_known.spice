@@ -26,6 +26,7 @@ foreach order 1 2
   foreach load $loads
     alter @vload[dc] = $load
     dc vvin 1.6 1.95 0.01
+    let line_in = v(vin)
     let line_out = v(out)
     .include ../../benches/dc.meas
   end

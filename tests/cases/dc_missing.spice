@@ -12,6 +12,7 @@ set line_count = 0
 set line_sweeps = 3
 foreach node out nowhere out
   dc vvin 1.6 1.95 0.01
+  let line_in = v(vin)
   let line_out = v($node)
   .include ../../benches/dc.meas
 end
