@@ -7,7 +7,10 @@ vvin vin 0 1.8
 bout out 0 v = min(1.2, v(vin) - 0.3)
 bgate gate 0 v = 0.4 + 2 * (v(vin) - 1.476)
 .control
+set drop_count = 0
+set drop_sweeps = 1
 dc vvin 1.8 1.0 -0.002
+let drop_in = v(vin)
 let drop_out = v(out)
 let drop_gate = v(gate)
 .include ../../benches/dropout.meas

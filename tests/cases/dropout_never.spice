@@ -5,7 +5,10 @@
 vvin vin 0 1.8
 bout out 0 v = min(1.2, v(vin) - 0.1)
 .control
+set drop_count = 0
+set drop_sweeps = 1
 dc vvin 1.8 1.3 -0.002
+let drop_in = v(vin)
 let drop_out = v(out)
 let drop_gate = v(out)
 .include ../../benches/dropout.meas
