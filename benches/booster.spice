@@ -1,5 +1,6 @@
 * Kildo booster steps on the core
 .include pins.spice
+.include edge_clock.spice
 .param vdd=1.8 tail_v=0.226
 
 vvin vin 0 {vdd}
@@ -27,9 +28,22 @@ vsns vsns 0 PWL(
 + )
 xcore vin 0 vin pair_off pair_off ibias vsns gate vout tail kildo_core
 
+* step at most 1 ns for the 500 ns from the start of each step, where every
+* peak forms (within 220 ns over the corners)
+xclock1 0 edge_clock td=5u
+xclock2 0 edge_clock td=15u
+xclock3 0 edge_clock td=25u
+xclock4 0 edge_clock td=35u
+xclock5 0 edge_clock td=45u
+xclock6 0 edge_clock td=55u
+xclock7 0 edge_clock td=65u
+xclock8 0 edge_clock td=75u
+xclock9 0 edge_clock td=85u
+xclock10 0 edge_clock td=95u
+
 .control
 save i(vtail)
-tran 10n 105u 0 1n
+tran 10n 105u
 let boost_tail = -i(vtail)
 set boost_steps = ( up30 dn30 up100 dn100 up150 dn150 up200 dn200 up250 dn250 )
 let boost_first = 5e-6
