@@ -23,7 +23,7 @@ bflat out3 0 v = 1.2
 set line_min = 1000
 set line_max = -1000
 set line_count = 0
-set line_sweeps = 6
+set line_seen = 0
 foreach node 1 2 3
   dc vvin 1.6 1.95 0.025
   let line_in = v(vin)
@@ -38,5 +38,6 @@ foreach node 1 2 3
   echo "low_down_$node = $line_low_vin"
   echo "high_down_$node = $line_high_vin"
 end
+.include ../../benches/dc_range.meas
 .endc
 .end

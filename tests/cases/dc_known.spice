@@ -17,7 +17,7 @@ foreach order 1 2
   set line_min = 1000
   set line_max = -1000
   set line_count = 0
-  set line_sweeps = 3
+  set line_seen = 0
   if $order = 1
     set loads = ( 10m 1m 100u )
   else
@@ -30,6 +30,7 @@ foreach order 1 2
     let line_out = v(out)
     .include ../../benches/dc.meas
   end
+  .include ../../benches/dc_range.meas
   if $order = 2
     echo "range_min_v = $line_min"
     echo "range_max_v = $line_max"

@@ -9,12 +9,13 @@ rrest out 0 1k
 set line_min = 1000
 set line_max = -1000
 set line_count = 0
-set line_sweeps = 3
+set line_seen = 0
 foreach node out nowhere out
   dc vvin 1.6 1.95 0.01
   let line_in = v(vin)
   let line_out = v($node)
   .include ../../benches/dc.meas
 end
+.include ../../benches/dc_range.meas
 .endc
 .end

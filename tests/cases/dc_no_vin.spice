@@ -9,11 +9,12 @@ rrest out 0 1k
 set line_min = 1000
 set line_max = -1000
 set line_count = 0
-set line_sweeps = 2
+set line_seen = 0
 foreach pass 1 2
   dc vvin 1.6 1.95 0.01
   let line_out = v(out)
   .include ../../benches/dc.meas
 end
+.include ../../benches/dc_range.meas
 .endc
 .end
