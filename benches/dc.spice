@@ -8,6 +8,10 @@ xpins vin 0 vref ibias kildo_pins
 xdut vin 0 vout vref ibias vin kildo_ldo
 iload vout 0 100u
 
+* go straight to gmin stepping, because the plain Newton attempt that ngspice
+* makes first at each point never converges on this circuit
+.option noopiter
+
 * In HSPICE mode ngspice solves every point of a dc sweep as a new operating
 * point with gmin stepping, so points are spent only where the range can lie.
 * Each load takes the ends and the middle of the 25 mV grid from 1.6 to 1.95 V,

@@ -8,6 +8,10 @@ xpins vin 0 vref ibias kildo_pins
 xdut vin 0 vout vref ibias vin kildo_ldo
 iload vout 0 10m
 
+* go straight to gmin stepping, because the plain Newton attempt that ngspice
+* makes first at each point never converges on this circuit
+.option noopiter
+
 * In HSPICE mode ngspice solves every point of a dc sweep as a new operating
 * point with gmin stepping. The 2 mV grid down from 1.8 V is therefore swept
 * at every tenth point first, and whole only across the step where VOUT falls
