@@ -52,16 +52,19 @@ profile: layout | build
 	@status=0; tclsh model/profile.tcl tt ss_hot > build/profile.log 2>&1 || status=$$?; \
 	  cat build/profile.log; exit $$status
 
-# each configuration whole, side by side, because the core's run fits in the
-# cores that the models run leaves idle; OPEN passes only because everything
-# open is listed
+# Each configuration runs whole and side by side, with twice the machine's
+# cores. Signoff splits a run's cores among its faults, so with 8 cores the
+# model fault's five corners run together at the end instead of two at a time.
+# OPEN passes only because everything open is listed.
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
+
 signoff: | build
 	@set -e; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  rm -f build/signoff-$$name.status; \
-	  echo "== signoff run $$config, logged in build/signoff-$$name.log"; \
-	  (signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status) & \
+	  echo "== signoff run -j $(SIGNOFF_JOBS) $$config, logged in build/signoff-$$name.log"; \
+	  (signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status) & \
 	done; \
 	wait; \
 	for config in $(CONFIGS); do \
