@@ -445,3 +445,126 @@ their last window.
 **String tests in the control language compared vectors.** `if $side eq 'dut'`
 looked up vectors named after the words and picked the wrong branch; the
 measurement files use `strcmp`.
+
+**The regression ran for half an hour.** Two clean-clone runs of `.ci/run` took
+29 min 21 s and 32 min 56 s (Kildo design review, row 37), and the next stage
+adds configurations and extracted leaves. The profile below comes from
+`make signoff` at ea19830, which ran both configurations side by side with
+signoff's default of one job a core (8). Its stress list held 50 devices, against 75
+since 61e57d3. It started on an otherwise idle machine, but other simulations
+shared the machine for most of it, so its wall times run long. Each run's wall
+time is the time between its folder's `cells.spice` and its `run.log`
+(`command.log` for the model).
+
+| Configuration | Check | Wall time at ea19830 |
+|---|---|---|
+| signoff/kildo.toml | spec | 2,799 s |
+| signoff/kildo.toml | faults | 460 s |
+| signoff/kildo.toml | whole | 3,260 s |
+| signoff/kildo_core.toml | DRC, LVS and extraction | 24 s |
+| signoff/kildo_core.toml | spec (booster) | 195 s |
+
+The cost of a bench is its CPU time a run, timed at one corner, times its
+runs in CI. To time a run, you let `signoff sim signoff/kildo.toml BENCH
+--corner C --samples 0 -j 2` write the deck, then time `ngspice -b run.sp` in
+its run folder with signoff's start-up file (one thread, HSPICE mode). Each
+figure below is the lower of two such timings, taken with the machine shared,
+of the decks of 61e57d3 (before) and of 49d3d91 (after). The model bench
+starts five ngspice runs at once, so its decks were timed one by one from the
+run folder above.
+
+| Bench | Runs in CI | Corner timed | Wall time summed at ea19830 | CPU a run, before | CPU a run, after | CPU in all, before | CPU in all, after |
+|---|---|---|---|---|---|---|---|
+| loadstep, mismatch rows | 150 | ss_hot | 9,627 s | 21.6 s | 10.6 s (loadstep_alone) | 3,240 s | 1,590 s |
+| loadstep, nominal and 0 pF | 10 | ss_hot | 916 s | 21.6 s | 18.9 s | 216 s | 189 s |
+| dc | 150 | ss_cold | 4,415 s | 22.4 s | 7.6 s | 3,360 s | 1,140 s |
+| model, with its fault | 10 | tt | 2,438 s (clean run only) | about 320 s | about 320 s | 3,200 s | 3,200 s |
+| enable | 15 | tt | 1,711 s | 46.5 s | 46.5 s | 700 s | 700 s |
+| booster, both configurations | 10 | ss_cold | 820 s (kildo.toml only) | 88.9 s | 31.7 s | 889 s | 317 s |
+| dropout | 5 | ss_cold | 845 s | 83.0 s | 8.0 s | 415 s | 40 s |
+| short, with its fault | 10 | tt | 244 s (clean run only) | 23.1 s | 23.1 s | 231 s | 231 s |
+| linestep | 10 | tt | 525 s | 10.2 s | 10.2 s | 102 s | 102 s |
+| startup | 20 | tt | 199 s | 5.2 s | 5.2 s | 104 s | 104 s |
+| stability, with its fault | 40 | tt | 86 s (clean run only) | 2.3 s | 2.3 s | 92 s | 92 s |
+| psrr and iq | 6 | tt | 20 s | 0.7 and 1.4 s | the same | 5 s | 5 s |
+| all | | | | | | 12,550 s | 7,710 s |
+
+The model's run is two booster transients at a 1 ns step (98 s each), the
+amplifier's dc sweeps (90 s), the transistor load step (12 s) and the fits. It
+is now the largest cost, and it was not changed.
+
+**Every point of a dc sweep cost a whole operating point.** In the HSPICE
+compatibility mode that signoff's start-up file sets, ngspice solves each point
+of a dc sweep afresh, from its junction guesses through dynamic gmin stepping,
+instead of from the point before. Each point of the regulator took about 1,300
+Newton iterations, or 0.45 s at ss_cold, against three without the mode. The
+dc bench now sweeps both ends and the middle of the 25 mV grid from 1.6 to
+1.95 V at each load, and then walks the grid from the lowest of them while
+VOUT keeps falling and from the highest while it keeps rising. Unless VOUT has
+more than one low or high over the line, that gives the range of the whole
+grid in 15 points instead of 45. The dropout bench sweeps every tenth point of
+its 2 mV grid down from 1.8 V, and then the whole grid only across the 20 mV
+step where VOUT falls through its target (52 points instead of 401). Because
+each point is solved on its own, a point that both sweeps share gives exactly
+the same VOUT. Both decks also skip the plain Newton attempt that ngspice
+makes before gmin stepping (`.option noopiter`), because it failed at every
+point. `dc.meas` now leaves the VIN of each sweep's extremes, `dc_range.meas`
+prints the range once every sweep has been measured, and `dropout.meas` takes
+its target from the first sweep and brackets the crossing for the next.
+
+**The mismatch rows simulated the baseline too.** The loadstep deck
+simulates the baseline beside the regulator, which doubles each run, and the
+baseline's figures are needed only at the nominal runs. The two mismatch rows
+now read the same step from `benches/loadstep_alone.spice`, which shares the
+source, load and probes of the regulator with `benches/loadstep.spice`
+through `loadstep_regulator.spice` and `loadstep_run.spice`. The locked rows
+still read `loadstep`. `loadstep.meas` measures the regulators that
+`step_sides` lists, and refuses a missing or misspelt list.
+
+**The edge clock cost four steps a nanosecond.** After every breakpoint
+ngspice cuts the next step to a tenth of the gap, so the 1 ns breakpoints of
+`edge_clock.spice` took about 2,200 steps for each 500 ns window, half of the
+load step's run. Every dip and overshoot of the load step lies within 130 ns of
+its edge, and the baseline's overshoot within 210 ns, so the load step now
+clocks 300 ns from each edge (the clock's new `span` parameter). The booster
+bench held a 1 ns step over its whole 105 us. It now clocks 500 ns from each
+VSNS step, where every peak lies within 220 ns over the corners, and steps at
+10 ns elsewhere. The enable, short and linestep benches keep their 500 ns
+windows, because their stress and settling figures come from the whole run.
+
+**The faults reran the model two corners at a time.** Signoff splits a run's
+cores among its faults, so with one job a core each of the three faults of
+`kildo.toml` got two. The model fault then characterised its five corners in
+three rounds, 460 s at the end of the run. `make signoff` now passes
+`-j` twice the machine's cores (`SIGNOFF_JOBS`), which gives each fault five,
+and the runs before the faults share the cores as before.
+
+These are the figures of each changed deck at the corners where its binding
+rows are worst, before (61e57d3) and after (49d3d91):
+
+| Deck | Corner | Figure | Before | After |
+|---|---|---|---|---|
+| dc | ss_cold | vout_min_v, vout_max_v | 1.19878, 1.20385 V | the same |
+| dc | ff_hot | vout_min_v, vout_max_v | 1.20112, 1.20725 V | the same |
+| dropout | ff_hot | dropout_mv | 145.325 mV | 145.327 mV |
+| dropout | ss_cold | dropout_mv | 144.215 mV | 144.219 mV |
+| loadstep | ss_hot | undershoot_mv, overshoot_mv | 280.986, 232.605 mV | the same |
+| loadstep | ss_hot | settle_dev_pct | 0.239523% | 0.23944% |
+| loadstep_alone | ss_hot | undershoot_mv, overshoot_mv | 280.986, 232.605 mV (loadstep) | the same |
+| booster | ss_hot | tail_peak_ua_dn150 (boost_dip) | 16.5743 uA | 16.5734 uA |
+| booster | ss_cold | tail_20ns_ua_dn150 | 8.10577 uA | 8.14705 uA |
+| booster | ff_hot | tail_peak_ua_up30, tail_peak_ua_dn30 | 0.808926, 1.25806 uA | 0.808787, 1.2578 uA |
+
+With 30 mismatch samples (`--samples 30`), vout_low at ss_cold and vout_high
+at ff_hot are 1.188328 and 1.219358 V as in the ea19830 run, and at ss_hot
+undershoot_mismatch reads 290.4775 mV against 290.4997 mV and
+overshoot_mismatch 256.8529 mV against 256.8521 mV. The 20 ns samples of the
+booster sit on a steep edge and move by up to 0.5%, all in stretch rows, while
+its peaks move by less than 0.001 uA.
+
+Summed, the benches of one CI run come to about 7,700 CPU seconds instead of
+12,550. On 8 cores that makes about 12 minutes of spec and 4 minutes of faults
+for `kildo.toml`, with the 80 s of `kildo_core.toml` beside them, or about 17
+minutes for `make test` against the 29 to 33 minutes before. On 2 cores it
+would take about an hour. These are estimates until the next clean-clone run
+of `.ci/run`.
