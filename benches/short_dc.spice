@@ -17,6 +17,10 @@ vpin vout_pin vout 0
 vload_g load_g 0 8.333m
 bload vout 0 i = v(vout) * v(load_g)
 
+* go straight to gmin stepping, because the plain Newton attempt that ngspice
+* makes first at each point never converges on this circuit
+.option noopiter
+
 .control
 save v(vout) i(vpin)
 
