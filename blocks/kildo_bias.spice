@@ -2,8 +2,9 @@
 .subckt kildo_bias VIN VSS EN IBIAS NB PB
 
 * Invert EN for the NB clamp
-XINVERTP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XINVERTN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Use minimum length, so the EN edge drags ENB past the rails by millivolts only
+XINVERTP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVERTN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Sink IBIAS in the NB diode, sized by the bias contract
 XNBDIODE IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,6 +1,6 @@
 * Kildo dynamic bias booster
 
-.subckt kildo_boost VIN VSS EN VSNS NB PB TAIL
+.subckt kildo_boost VIN VSS EN VSNS NB PB TAIL DET
 
 * bias the dip replica
 * about 85 nA from NB, narrower than the NB diode to save VIN current
@@ -109,8 +109,20 @@ XDETLOAD DET PB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=19 ad=0.1218 as=0.1218 
 * hold DET at VIN while EN is low, where nothing else drives it
 XDETEN DET EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDETECT DET VSNS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 76 fF, so EN, VSNS and PB edges move DET by millivolts
-XDETCAP VSS DET VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 130 fF, so EN, VSNS and PB edges move DET by millivolts
+XDETCAP VSS DET VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* clamp the filter nodes that a short pulls below VSS
+* Each clamp sources current from VIN only once its node falls a threshold
+* below the clamp's gate, so it carries nothing at rest or on a load step.
+XCLAMPGP VIN NB GP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* supplies the current that XRN draws from REPN while GN is low
+XCLAMPREPN VIN NB REPN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pull DET up within nanoseconds of a short
+* Off while VSNS is up: 0.2 nA at tt and 15 nA at ff_hot, VIN 1.95 V, against
+* the 5 to 13 uA that fire the hold when VSNS falls to VSS.
+XDETSHORT DET VSNS VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * empty the delay
 * minimum length, so their channel charge moves DELAY by 2 mV
@@ -123,13 +135,14 @@ XRESETSHORT DELAY DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as
 * Pclm at the ss corner, which stops ngspice, so this one is 0.55 um wide.
 XDELAYFEED DELAY PB VIN VIN sky130_fd_pr__pfet_01v8 W=0.55 L=16 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XDELAYCAP VSS DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 100 fF that holds while DELAY sits near VSS, where XDELAYCAP has no channel
-XDELAYPCAP VIN DELAY VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.34 pF that holds while DELAY sits near VSS, where XDELAYCAP has no channel,
+* so DET's fall at the end of a hold kicks DELAY below VSS by a few millivolts only
+XDELAYPCAP VIN DELAY VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * square up the release
 XINVERTP HOLDN DELAY VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVERTN HOLDN DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XREADYP READY HOLDN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREADYP READY HOLDN VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XREADYN READY HOLDN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 134 fF, so HOLDN's edge, beside READY's track, kicks READY above VIN by millivolts only
 XREADYCAP VSS READY VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -14,14 +14,14 @@ proc draw_kildo_bias {} {
 
     # instance, generator, w, l, left stripe, gate, right stripe
     set nfets {
-        XINVERTN nfet_01v8 0.42 0.5 VSS EN ENB
+        XINVERTN nfet_01v8 0.42 0.15 VSS EN ENB
         XNBCLAMP nfet_01v8 1 0.5 VSS ENB NB
         XNBSWITCH nfet_01v8 1 0.5 NB EN IBIAS
         XNBDIODE nfet_01v8 2 4 VSS IBIAS IBIAS
         XPBFEED nfet_01v8 2 11 VSS NB PB
     }
     set pfets {
-        XINVERTP pfet_01v8 0.42 0.5 VIN EN ENB
+        XINVERTP pfet_01v8 0.42 0.15 VIN EN ENB
         XPBCLAMP pfet_01v8 1 0.5 VIN EN PB
         XPBDIODE pfet_01v8 1 4 VIN PB PB
     }
@@ -31,8 +31,9 @@ proc draw_kildo_bias {} {
     set x $origin
     set nfet_top 0
     foreach {name generator w l left gate right} $nfets {
+        set contacts [expr {$l < 0.5 ? {topc 1 botc 0} : {}}]
         set bounds [place_device $name sky130_fd_pr__$generator $x $nfet_bottom \
-            w $w l $l {*}$options gtc 0 gbc 1]
+            w $w l $l {*}$options gtc 0 gbc 1 {*}$contacts]
         lassign $bounds x1 y1 x2 y2
         set middle [expr {($y1 + $y2) / 2}]
         set source_x [expr {$x1 + 0.57}]
@@ -42,20 +43,34 @@ proc draw_kildo_bias {} {
         via_stack [expr {($x1 + $x2) / 2}] $y1 li metal1
 
         # Bring the gate out over the top of the ring
-        paint_box metal1 [expr {$x1 + 0.735}] [expr {$y2 - 0.625}] [expr {$x1 + 1.195}] [expr {$y2 + 0.62}]
-        paint_box metal1 [expr {$x1 + 0.4}] [expr {$y2 + 0.28}] [expr {$x1 + 1.195}] [expr {$y2 + 0.62}]
-        via_stack $source_x [expr {$y2 + 0.45}] metal1 metal2
-        lappend columns $gate $source_x [expr {$y2 + 0.45}]
+        # A 0.15 um device's stripes are too close for a via on each, so its
+        # gate rises over the ring's left side and its source stays on metal1.
+        if {$l < 0.5} {
+            set gate_x [expr {$x1 + 0.37}]
+            paint_box metal1 [expr {$x1 + 0.2}] [expr {$y2 - 0.625}] [expr {$x1 + 0.695 + $l}] [expr {$y2 - 0.395}]
+            paint_box metal1 [expr {$x1 + 0.2}] [expr {$y2 - 0.625}] [expr {$x1 + 0.54}] [expr {$y2 + 0.62}]
+        } else {
+            set gate_x $source_x
+            paint_box metal1 [expr {$x1 + 0.735}] [expr {$y2 - 0.625}] [expr {$x1 + 1.195}] [expr {$y2 + 0.62}]
+            paint_box metal1 [expr {$x1 + 0.4}] [expr {$y2 + 0.28}] [expr {$x1 + 1.195}] [expr {$y2 + 0.62}]
+        }
+        via_stack $gate_x [expr {$y2 + 0.45}] metal1 metal2
+        lappend columns $gate $gate_x [expr {$y2 + 0.45}]
 
-        via_stack $source_x $middle metal1 metal2
-        via_stack $drain_x $middle metal1 metal2
-        lappend columns $right $drain_x $middle
-        if {$left eq "VSS"} {
+        # keep a short device's drain via clear of its gate contact
+        set drain_y [expr {$l < 0.5 ? $middle - 0.15 : $middle}]
+        via_stack $drain_x $drain_y metal1 metal2
+        lappend columns $right $drain_x $drain_y
+        if {$l < 0.5} {
+            paint_box metal1 [expr {$source_x - 0.115}] 0.5 [expr {$source_x + 0.115}] $middle
+        } elseif {$left eq "VSS"} {
+            via_stack $source_x $middle metal1 metal2
             paint_box metal2 [expr {$source_x - $half}] [expr {$nfet_bottom - 0.275}] \
                 [expr {$source_x + $half}] $middle
             via_stack $source_x [expr {$nfet_bottom - 0.275}] metal1 metal2
         } else {
             # Jog a rising left stripe into the gap, clear of the gate via
+            via_stack $source_x $middle metal1 metal2
             set jog_x [expr {$x1 - $gap / 2}]
             paint_box metal2 [expr {$source_x - $half}] $middle [expr {$source_x + $half}] [expr {$y2 + 0.1}]
             paint_box metal2 [expr {$jog_x - $half}] [expr {$y2 + 0.1 - $wire}] \
@@ -88,9 +103,10 @@ proc draw_kildo_bias {} {
     # Place the pfet row on a common top, in one merged well
     set x $origin
     foreach {name generator w l left gate right} $pfets {
-        set height [expr {$w + 1.66}]
+        set height [expr {$w + ($l < 0.5 ? 1.31 : 1.66)}]
+        set contacts [expr {$l < 0.5 ? {topc 0 botc 1} : {}}]
         set bounds [place_device $name sky130_fd_pr__$generator $x [expr {$pfet_top - $height}] \
-            w $w l $l {*}$options gtc 1 gbc 0]
+            w $w l $l {*}$options gtc 1 gbc 0 {*}$contacts]
         lassign $bounds x1 y1 x2 y2
         if {abs($y2 - $pfet_top) > 0.001} {
             error "draw_kildo_bias: $name is [expr {$y2 - $y1}] um high, not $height"
@@ -102,17 +118,29 @@ proc draw_kildo_bias {} {
         # Tie the ring to the VIN bus
         via_stack [expr {($x1 + $x2) / 2}] $y2 li metal1
 
-        # Bring the gate out under the bottom of the ring
-        paint_box metal1 [expr {$x1 + 0.735}] [expr {$y1 - 0.62}] [expr {$x1 + 1.195}] [expr {$y1 + 0.625}]
-        paint_box metal1 [expr {$x1 + 0.4}] [expr {$y1 - 0.62}] [expr {$x1 + 1.195}] [expr {$y1 - 0.28}]
-        via_stack $source_x [expr {$y1 - 0.45}] metal1 metal2
-        lappend columns $gate $source_x [expr {$y1 - 0.45}]
+        # Bring the gate out under the bottom of the ring, as on the nfets
+        if {$l < 0.5} {
+            set gate_x [expr {$x1 + 0.37}]
+            paint_box metal1 [expr {$x1 + 0.2}] [expr {$y1 + 0.395}] [expr {$x1 + 0.695 + $l}] [expr {$y1 + 0.625}]
+            paint_box metal1 [expr {$x1 + 0.2}] [expr {$y1 - 0.62}] [expr {$x1 + 0.54}] [expr {$y1 + 0.625}]
+        } else {
+            set gate_x $source_x
+            paint_box metal1 [expr {$x1 + 0.735}] [expr {$y1 - 0.62}] [expr {$x1 + 1.195}] [expr {$y1 + 0.625}]
+            paint_box metal1 [expr {$x1 + 0.4}] [expr {$y1 - 0.62}] [expr {$x1 + 1.195}] [expr {$y1 - 0.28}]
+        }
+        via_stack $gate_x [expr {$y1 - 0.45}] metal1 metal2
+        lappend columns $gate $gate_x [expr {$y1 - 0.45}]
 
-        via_stack $source_x $middle metal1 metal2
-        via_stack $drain_x $middle metal1 metal2
-        lappend columns $right $drain_x $middle
-        paint_box metal2 [expr {$source_x - $half}] $middle [expr {$source_x + $half}] [expr {$pfet_top + 0.275}]
-        via_stack $source_x [expr {$pfet_top + 0.275}] metal1 metal2
+        set drain_y [expr {$l < 0.5 ? $middle + 0.15 : $middle}]
+        via_stack $drain_x $drain_y metal1 metal2
+        lappend columns $right $drain_x $drain_y
+        if {$l < 0.5} {
+            paint_box metal1 [expr {$source_x - 0.115}] $middle [expr {$source_x + 0.115}] [expr {$pfet_top + 0.275}]
+        } else {
+            via_stack $source_x $middle metal1 metal2
+            paint_box metal2 [expr {$source_x - $half}] $middle [expr {$source_x + $half}] [expr {$pfet_top + 0.275}]
+            via_stack $source_x [expr {$pfet_top + 0.275}] metal1 metal2
+        }
         set pfet_end $x2
         set x [expr {$x2 + $gap}]
     }

@@ -110,7 +110,7 @@ proc draw_kildo_boost {} {
     # Hold logic nfets left of the fold pair: name, w, l, gap after, gate and
     # drain nets. The gaps keep every column clear of the P side's columns.
     set logic_left -32.88
-    set delaypcap_width 8.0
+    set delaypcap_width 12.0
     set left [expr {$logic_left - $delaypcap_width - 0.6}]
     set logic_n {
         xeninvn 0.42 0.15 0.7 EN ENB
@@ -231,14 +231,16 @@ proc draw_kildo_boost {} {
     # Set the channel tracks between the N row and the P row
     set track_pitch 0.6
     set track_first [expr {$gn_y + 0.15 + 0.3 + 0.17}]
+    # DET runs on the top track, clear of DELAY, because its fall at the end
+    # of a hold would otherwise kick DELAY below VSS.
     set tracks [dict create]
-    foreach nets {{REPP EN} {FOLD GP SN ENB} {PB REPN} {SP RISE DET} {BP FOLDR DELAY} READY HOLDN} \
-        level {0 1 2 3 4 5 6} {
+    foreach nets {{REPP EN} {FOLD GP ENB} {PB REPN} {SP RISE NB} {BP FOLDR DELAY} {READY VSNS} HOLDN SN DET} \
+        level {0 1 2 3 4 5 6 7 8} {
         foreach net $nets {
             dict set tracks $net [expr {$track_first + $level * $track_pitch}]
         }
     }
-    set row_p [expr {$track_first + 6 * $track_pitch + 1.0}]
+    set row_p [expr {$track_first + 8 * $track_pitch + 1.0}]
     set gate_below [expr {$row_p - 0.45}]
     set vin_bottom [expr {$row_p + 5.21}]
     set top [expr {$vin_bottom + 1.0}]
@@ -301,7 +303,7 @@ proc draw_kildo_boost {} {
     set capacitors [list \
         xreppcap 4 8 REPP [expr {($detect_right + $resetshort_left) / 2.0}] $cap_left \
         xdelaycap 8 8 DELAY $delay_x $cap_left \
-        xdetcap 3 3 DET $det_x [expr {$det_x - 2.2}] \
+        xdetcap 3 5 DET $det_x [expr {$det_x - 2.2}] \
         xreadycap 4 4 READY $ready_x [expr {$ready_x - 2.7}] \
         xpbcap 8 16 PB [expr {($eninvn_right + $reseten_left) / 2.0}] $cap_left]
     set cap_top [expr {$rail_bottom - 0.6}]
@@ -361,7 +363,8 @@ proc draw_kildo_boost {} {
         xdip 2.75 0.5 8 1.8
         xholdgp 4 0.15 1 0.5
         xmirror 1.5 1 10 0.5
-        xrepbiasn 1 4 1 1.0
+        xrepbiasn 1 4 1 0.5
+        xdetshort 0.42 4 1 1.0
     }
     set x 1.5
     foreach {name w l nf gap} $pfets {
@@ -376,16 +379,28 @@ proc draw_kildo_boost {} {
     set limitn [place_device xlimitn sky130_fd_pr__nfet_01v8 [expr {[lindex $repbiasp 2] + 0.5}] \
         $row_p w 2 l 1 nf 10 {*}$ring topc 1 botc 0]
 
+    # Filter node clamps right of the NB nfets: name, w and the node they hold.
+    # Their gates come out below, so that their drains can rise into VIN.
+    set clamps {xclamprepn 1 REPN xclampgp 4 GP}
+    set x [expr {[lindex $limitn 2] + 0.5}]
+    foreach {name w node} $clamps {
+        set box [place_device $name sky130_fd_pr__nfet_01v8 $x $row_p \
+            w $w l 0.15 nf 1 {*}$ring topc 0 botc 1]
+        dict set cbox $name $box
+        set x [expr {[lindex $box 2] + 0.5}]
+    }
+    set p_right [lindex $box 2]
+
     # Hold logic pfets left of the P row, each inverter over its nfet: name,
     # w, l, gap after, gate and drain nets
     set logic_p {
-        xdelaypcap 2 6 0.5 DELAY VIN
+        xdelaypcap 4 10 0.5 DELAY VIN
         xeninvp 0.42 0.15 0.5 EN ENB
         xenbcap 2 1.2 0.5 ENB VIN
         xdeten 0.42 0.15 0.5 EN DET
         xdetload 0.42 19 0.5 PB DET
         xinvertp 0.42 0.5 0.5 DELAY HOLDN
-        xreadyp 1 0.15 0 HOLDN READY
+        xreadyp 2 0.15 0 HOLDN READY
     }
     set x [expr {$logic_left - $delaypcap_width}]
     foreach {name w l gap gate drain} $logic_p {
@@ -399,7 +414,7 @@ proc draw_kildo_boost {} {
     # Raise the pfet sources into the VIN rail and tie the VIN rings
     set sources {
         xrepp {0 2} xholdsp {0} xholdbp {0} xlimitp {0 2} xholdgp {0} xmirror {0 1 3 5 7 9 10}
-        xrepbiasn {0} xdelaypcap {0 1} xeninvp {0} xenbcap {0 1} xdeten {0} xdetload {0} xinvertp {0} xreadyp {0}
+        xrepbiasn {0} xdetshort {0} xdelaypcap {0 1} xeninvp {0} xenbcap {0 1} xdeten {0} xdetload {0} xinvertp {0} xreadyp {0}
     }
     dict for {name list} $sources {
         set box [dict get $pbox $name]
@@ -511,13 +526,23 @@ proc draw_kildo_boost {} {
 
     # Wire XREPBIASN: PB gate down, REPN drain down
     set box [apply $gate_and_drain xrepbiasn 4 0 PB REPN [expr {$row_p + 1.335}]]
-    set vin_right [expr {[lindex $box 2] + 0.3}]
+
+    # Wire XDETSHORT: VSNS gate down, DET drain down to its track and up to
+    # the DET port
+    set box [apply $gate_and_drain xdetshort 4 0 VSNS DET [expr {$row_p + 1.045}]]
+    set det_port [apply $stripe $box 4 1]
+    apply $wire metal2 $signal [list $det_port [expr {$row_p + 1.045}] $det_port $top]
+    lappend taps VSNS $vsns_x [dict get $tracks VSNS]
 
     # Wire the NB nfets: sources down to a VSS bar, gates up to NB
-    set vss_bar_top [expr {$row_p - 0.1}]
-    foreach box [list $repbiasp $limitn] {
+    # The bar runs on the top track's level, below the clamps' gate vias.
+    set vss_bar_top [expr {$row_p - 0.8}]
+    # A clamp's gate column runs down over its ring's left side, so only the
+    # right side of its ring is tied.
+    foreach box [list $repbiasp $limitn {*}[dict values [dict filter $cbox key xclamp*]]] {
         lassign $box x1 y1 x2 y2
-        foreach edge [list $x1 $x2] {
+        set edges [expr {$box in [list $repbiasp $limitn] ? [list $x1 $x2] : [list $x2]}]
+        foreach edge $edges {
             via_stack $edge [expr {$y1 + 0.5}] li metal1
             paint_box metal1 [expr {$edge - 0.17}] [expr {$vss_bar_top - 0.05}] [expr {$edge + 0.17}] [expr {$y1 + 0.5}]
         }
@@ -551,8 +576,28 @@ proc draw_kildo_boost {} {
     via_stack $s3 [expr {$y2 + 0.2}] metal1 metal2
     set nb_y [expr {$vin_bottom - 0.1}]
     set nb_x [expr {([lindex $repbiasp 2] + [lindex $limitn 0]) / 2.0}]
+    set nb_drop [expr {$x2 + 0.25}]
     apply $wire metal2 $signal [list {*}$nb_left [lindex $nb_left 0] $nb_y $s3 $nb_y $s3 [expr {$y2 + 0.2}]]
+    apply $wire metal2 $signal [list $s3 $nb_y $nb_drop $nb_y]
     apply $wire metal2 $signal [list $nb_x $nb_y $nb_x $top]
+    lappend taps NB $nb_drop $nb_y
+
+    # Wire the clamps: drains up into VIN, gates down to NB, sources down to
+    # their nodes
+    foreach {name w node} $clamps {
+        set box [dict get $cbox $name]
+        lassign $box x1 y1 x2 y2
+        set drain [apply $stripe $box 0.15 0]
+        set source [apply $stripe $box 0.15 1]
+        set gate [expr {$drain - 0.2}]
+        paint_box metal1 [expr {$drain - 0.115}] [expr {$y2 - 0.6}] [expr {$drain + 0.115}] [expr {$vin_bottom + 0.05}]
+        paint_box metal1 [expr {$gate - 0.17}] [expr {$y1 + 0.395}] [expr {$x1 + 0.845}] [expr {$y1 + 0.625}]
+        paint_box metal1 [expr {$gate - 0.17}] [expr {$gate_below - 0.17}] [expr {$gate + 0.17}] [expr {$y1 + 0.625}]
+        via_stack $gate $gate_below metal1 metal2
+        set source_y [expr {$y1 + 0.835 + $w / 2.0}]
+        via_stack $source $source_y metal1 metal2
+        lappend taps NB $gate $gate_below $node $source $source_y
+    }
 
     # Bring the resistor terminals up through the jog levels
     set jog_low [expr {$resistor_top - 0.95}]
@@ -621,10 +666,10 @@ proc draw_kildo_boost {} {
     apply $wire metal2 $signal [list $tail_x $tail_via $tail_x $top]
 
     # Draw the supply rails, edge columns and the VIN track over the resistors
-    set right [expr {max($row_n_right, [lindex $limitn 2]) + 1.75}]
+    set right [expr {max($row_n_right, $p_right) + 1.75}]
     paint_box metal1 $left $rail_bottom $right $rail_top
-    paint_box metal1 [expr {[lindex $repbiasp 0] - 0.3}] [expr {$vss_bar_top - 0.5}] $right $vss_bar_top
-    paint_box metal1 $left $vin_bottom $vin_right $top
+    paint_box metal1 [expr {[lindex $repbiasp 0] - 0.3}] [expr {$vss_bar_top - 0.4}] $right $vss_bar_top
+    paint_box metal1 $left $vin_bottom [expr {$right - 1.3}] $top
     set vin_y [expr {$terminal_y - 1.65}]
     paint_box metal1 0 [expr {$vin_y - 0.17}] [expr {[dict get $ends VIN] + 0.125}] [expr {$vin_y + 0.17}]
     paint_box metal1 [expr {[dict get $ends VIN] - 0.125}] $vin_y [expr {[dict get $ends VIN] + 0.125}] [expr {$terminal_y - 0.5}]
@@ -635,7 +680,7 @@ proc draw_kildo_boost {} {
         foreach y [list [expr {$rail_bottom + 0.3}] [expr {$rail_top - 0.3}]] {
             via_stack [expr {$right - 1.0 + $dx}] $y metal1 metal2
         }
-        via_stack [expr {$right - 1.0 + $dx}] [expr {$vss_bar_top - 0.25}] metal1 metal2
+        via_stack [expr {$right - 1.0 + $dx}] [expr {$vss_bar_top - 0.2}] metal1 metal2
         foreach y [list [expr {$vin_bottom + 0.3}] [expr {$top - 0.3}]] {
             via_stack $dx $y metal1 metal2
         }
@@ -648,7 +693,7 @@ proc draw_kildo_boost {} {
     }
 
     # Label the ports along the top edge
-    set pads [list VIN 0.5 VSS [expr {$right - 0.5}] EN $en_x VSNS $vsns_x NB $nb_x PB $pb_x TAIL $tail_x]
+    set pads [list VIN 0.5 VSS [expr {$right - 0.5}] EN $en_x VSNS $vsns_x NB $nb_x PB $pb_x TAIL $tail_x DET $det_port]
     foreach {net column} $pads {
         set half [expr {$net eq "VIN" || $net eq "VSS" ? $power / 2.0 : 0.3}]
         set bottom [expr {$top - 2 * $half}]

@@ -10,22 +10,23 @@ drc off
 set blocks {
     kildo_bias {VIN VSS EN IBIAS NB PB}
     kildo_ea {VIN VSS EN REF FB GATE NB TAIL}
-    kildo_boost {VIN VSS EN VSNS NB PB TAIL}
-    kildo_miller {GATE VOUT VREF VSS}
+    kildo_boost {VIN VSS EN VSNS NB PB TAIL DET}
+    kildo_miller {GATE VOUT VREF VSS VIN NB DET}
 }
 
 # core nets: the core's own port (or none) and the block ports it joins
 set nets {
-    VIN VIN {kildo_bias.VIN kildo_ea.VIN kildo_boost.VIN}
+    VIN VIN {kildo_bias.VIN kildo_ea.VIN kildo_boost.VIN kildo_miller.VIN}
     VSS VSS {kildo_bias.VSS kildo_ea.VSS kildo_boost.VSS kildo_miller.VSS}
     EN EN {kildo_bias.EN kildo_ea.EN kildo_boost.EN}
     IBIAS IBIAS {kildo_bias.IBIAS}
-    NB {} {kildo_bias.NB kildo_ea.NB kildo_boost.NB}
+    NB {} {kildo_bias.NB kildo_ea.NB kildo_boost.NB kildo_miller.NB}
     PB {} {kildo_bias.PB kildo_boost.PB}
     VREF VREF {kildo_ea.REF kildo_miller.VREF}
     FB FB {kildo_ea.FB}
     TAIL TAIL {kildo_ea.TAIL kildo_boost.TAIL}
     VSNS VSNS {kildo_boost.VSNS}
+    DET {} {kildo_boost.DET kildo_miller.DET}
     GATE GATE {kildo_ea.GATE kildo_miller.GATE}
     VOUT VOUT {kildo_miller.VOUT}
 }
