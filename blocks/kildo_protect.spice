@@ -2,10 +2,10 @@
 .subckt kildo_protect VIN VSS EN GATE SENSE VOUT
 
 * Sense the pass current
-* 67 kOhm at tt puts the trip, near 1 V on SENSE, at about 15 uA of sense current.
+* 70 kOhm at tt puts the trip, near 1 V on SENSE, at about 14 uA of sense current.
 * A shorter resistor would let a 3 sigma sense finger exceed 50 mA in a short at
 * ff_cold, and a longer one would take the limit at ss_hot towards 15 mA.
-XRSENSE SENSE VSS VSS sky130_fd_pr__res_high_po w=0.69 l=142
+XRSENSE SENSE VSS VSS sky130_fd_pr__res_high_po w=0.69 l=148
 
 * Trip on the sense voltage
 * Long and narrow, so that the trip current of about 4.5 uA sits near the device's
