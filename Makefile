@@ -71,7 +71,7 @@ signoff: | build
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
 	  tail -n 60 build/signoff-$$name.log; \
-	  status=$$(cat build/signoff-$$name.status); \
+	  status=$$(cat build/signoff-$$name.status 2>/dev/null || echo none); \
 	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
