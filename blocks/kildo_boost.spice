@@ -119,7 +119,7 @@ XCLAMPGP VIN NB GP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.5
 * supplies the current that XRN draws from REPN while GN is low
 XCLAMPREPN VIN NB REPN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pull DET up within nanoseconds of a short
+* pull DET up within tens of nanoseconds of a short
 * Off while VSNS is up: 0.2 nA at tt and 15 nA at ff_hot, VIN 1.95 V, against
 * the 5 to 13 uA that fire the hold when VSNS falls to VSS.
 XDETSHORT DET VSNS VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -43,8 +43,9 @@ proc draw_kildo_bias {} {
         via_stack [expr {($x1 + $x2) / 2}] $y1 li metal1
 
         # Bring the gate out over the top of the ring
-        # A 0.15 um device's stripes are too close for a via on each, so its
-        # gate rises over the ring's left side and its source stays on metal1.
+        # A 0.15 um device's stripes are too close for a via on each, so it
+        # has gate contacts on this side only, its gate rises over the ring's
+        # left side and its source stays on metal1.
         if {$l < 0.5} {
             set gate_x [expr {$x1 + 0.37}]
             paint_box metal1 [expr {$x1 + 0.2}] [expr {$y2 - 0.625}] [expr {$x1 + 0.695 + $l}] [expr {$y2 - 0.395}]
