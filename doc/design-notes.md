@@ -284,8 +284,8 @@ above, it is within 2.3 to 7.4%.
 
 The figures of this part come from ngspice runs of a scratch enable, pulse and
 short deck kept outside the repository, on the schematic core at the corner
-named, unless `signoff run signoff/kildo.toml` at @RUN@ (the extracted core)
-is named.
+named, unless a `signoff` command on the extracted core and its commit are
+named.
 
 **Every enable lifted the dip booster's gate 0.65 V above VIN.** With EN low,
 GP and BP rested at VIN while VOUT sat at 0 V, so their 1 pF filter capacitors
@@ -318,15 +318,16 @@ pulled 12 mV below it when DET fell. Larger capacitors on READY (134 fF) and
 DET (76 fF) and a PMOS capacitor on DELAY brought the worst figure from 1.970 to
 1.961 V (`signoff sim signoff/kildo.toml enable` at ff_cold and ff_hot). The
 longer XDETLOAD of the next entry lengthened the DET and DELAY tracks side by
-side, and the figure settled at 1.962 V with a 100 fF capacitor on DELAY. It is
-still 2 mV over the 1.96 V row, so stress_enable is listed in
-`signoff/pending`.
+side, and the figure settled at 1.962 V with a 100 fF capacitor on DELAY. That
+was still 2 mV over the 1.96 V row.
 
 **The short detector cost too much ground current.** XDETLOAD, 0.42/4 um,
 carried about 90 nA at tt, and with the sense finger the ground current reached
 3.929 uA on the extracted core at 1da28c1, 0.37 uA above the 3.56 uA of the
-design before protection. At 0.42/20 um it carries about 18 nA and the ground
-current is @IQ@ uA. DET then takes several microseconds to rise in a short.
+design before protection. At 0.42/19 um it carries about 18 nA, and the ground
+current is 3.859 uA (`signoff sim signoff/kildo.toml dropout iq loadstep
+stability booster dc --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+-j 2` at e5fdece). DET then takes about 2 us to rise in a short.
 
 **The trapezoidal rule rang on the hold's edges.** READY read 54 mV below VSS
 at ff_cold with ngspice's default integration and not with Gear. The enable,
@@ -337,18 +338,97 @@ start-up and short benches integrate with Gear.
 1/16 um XDELAYFEED stopped ngspice in the model bench's booster deck at ss_cold
 and ss_hot. XDELAYFEED is now 0.55 um wide, in the next bin.
 
-**A hard short over-stresses the booster before any clamp can act.** The
-short's 1.2 V step couples through the filter capacitors onto GP (-0.13 V, so
-XDIP's gate to source is 2.08 V), GN (-0.6 V) and, through XRN within 25 ns,
-REPN (-0.4 V, so XREPBIASN sees 2.35 V), and Cc carries GATE below VSS (the
-pass device's gate to source 2.11 V at ss_cold). On release the held GP rises
-above VIN by the drop across its switch. Hold switches of 5/0.15 um gave
-2.35 V at ff_cold and 2.07 V on release, 10/0.15 um switches 2.35 V and
-2.02 V, and the drawn 4/0.15 um switches @SHORT@. No device of this topology can
-answer a 1 ns step in time, so the row is listed. With the 18 nA detector the
-hold stops the dip booster only after a few microseconds of a short, so the time
-above 50 mA stays at @OVER@ (stretch row, listed); with the 90 nA detector it
-was 0.45 to 0.80 us.
+**Checking every device found four more nodes past the rating.** With all 74
+MOS devices in the stress list, `signoff sim signoff/kildo.toml enable startup
+short --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at e5fdece gave
+stress_enable 1.9615 V at ff_cold with no load, and the same decks run again
+with every device's figure printed showed four causes.
+
+| Node | Past its rail | Worst device | Cause |
+|---|---|---|---|
+| DELAY | 11.5 mV below VSS for 6.4 us, ff_cold | XDELAYFEED, 1.9615 V | DET's fall, through 3.5 fF of neighbouring tracks, into DELAY's 0.13 pF near VSS |
+| ENB of the bias | 11 mV above VIN for 2.5 ns, ff_cold | XINVERTN of the bias, 1.961 V | EN's rise through the 0.5 um inverter's channel charge |
+| READY | 10.6 mV above VIN for 0.3 ns, ff_cold | XREADYN, 1.9606 V | HOLDN's rise beside READY's track |
+| GATE | 10.2 mV above VIN for 71 ns, ff_hot | XPULLDOWN, 1.9602 V | pass leakage lifting VOUT before the amplifier's tail has slewed |
+
+GATE's case needs a word. While EN is low the tail node floats up to about
+0.57 V, and at 0.4 uA the tail takes about a microsecond to bring it down after
+EN rises. Until then only XGATEHOLD in kildo_protect holds GATE, and the Miller
+current that the rising VOUT drives through it drops 10 mV.
+
+The fixes are:
+
+- a 4/10 um XDELAYPCAP, 0.34 pF near VSS, with DET moved to the top track, away
+  from DELAY
+- a 0.15 um inverter in the bias, as in the booster
+- a 2 um XREADYP and a 3/5 um XDETCAP
+- in the core, a 0.4 uA copy of the tail, switched by DET, that pulls GATE down
+  while VOUT is below the short detector's threshold
+
+The same command at 048a1c6 gives stress_enable 1.9594 V at ff_hot (PB 9.4 mV
+above VIN as EN rises, as before) and stress_startup 1.9504 V.
+
+**A hard short over-stressed the booster for microseconds.** The short's 1.2 V
+step couples through the filter capacitors onto GP and GN, and through Cc onto
+GATE. XCN pulls GN to -0.66 V at ff_cold, and GN drags the one-way node REPN
+below VSS through XRN, where only XREPBIASN's 100 nA lifts it until the 18 nA
+detector fires about 2 us later. Hold switches of 5/0.15 um gave 2.35 V at
+ff_cold and 2.07 V on release, and 10/0.15 um switches 2.35 V and 2.02 V. The
+drawn 4/0.15 um switches give 2.343 V at ff_cold, 2.048 to 2.343 V over the
+corners, and 1879 ns above 1.96 V on XREPBIASN (the command above at e5fdece).
+With that detector the hold stops the dip booster only after microseconds, and
+the current stays above 50 mA for 1.59 to 2.85 us.
+
+**Clamps and a fast detector cut the over-stress to nanoseconds.** NMOS clamps
+from VIN with their gates on NB (XCLAMPREPN and XCLAMPGP) hold REPN and GP
+once they fall a threshold below NB, and carry nothing at rest. XDETSHORT, a
+pfet gated by VSNS, lifts DET as VSNS falls, so the hold ties GN to VSS 43 ns
+into a short at ff_cold and 65 ns at tt, where the 18 nA detector took about
+2 us. With VOUT up it leaks 0.2 nA at tt. In
+the core, a clamp on NB holds GATE. It is fed through a pfet only while VOUT
+is a threshold below VIN, because in dropout the amplifier holds GATE at about
+50 mV, where the clamp conducts. Fed from VIN alone, it raised the dropout at
+ss_cold from 144 to 158 mV on the schematic. At 048a1c6 the short reaches
+2.111 V at ff_cold, with 7.0 ns above 1.96 V on the worst device and 36 ns on
+any, and 1.885 to 2.111 V over the corners. The time above 50 mA is 0.12 to
+0.25 us. What is left lasts nanoseconds: the release's 1 ns step through the
+1 pF filter capacitors lifts GP and BP 0.16 V over VIN against the hold
+switches, VSNS's rise at the release lifts DET 33 mV over VIN through
+XDETSHORT's gate for 34 ns, GP dips below VSS in the short's first nanosecond,
+and ENB in kildo_protect is kicked 16 mV below VSS for 0.15 ns. The row stays
+listed, with the four attempts as its out_of_reach records.
+
+**The clamps cost nothing in regulation.** They stay off while their nodes
+rest, so the regulation figures barely move. The table compares `signoff sim
+signoff/kildo.toml dropout iq loadstep stability booster dc --samples 0
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at e5fdece and at 048a1c6,
+worst over the corners.
+
+| Figure | e5fdece | 048a1c6 |
+|---|---|---|
+| Ground current at tt | 3.859 uA | 3.859 uA |
+| Dropout at 10 mA | 145.3 mV, ff_hot | 145.9 mV, ff_hot |
+| Undershoot | 281.0 mV, ss_hot | 282.0 mV, ss_hot |
+| Overshoot | 232.6 mV, ss_hot | 232.1 mV, ss_hot |
+| Phase margin | 81.6 deg | 81.6 deg |
+| pm_boost | 39.1 deg | 38.9 deg |
+| Tail 20 ns into a 150 mV fall | 8.1 uA, ss_cold | 7.8 uA, ss_cold |
+
+`signoff run signoff/kildo_core.toml -j 2` at 048a1c6 passes, with boost_dip at
+16.4 uA at worst (ss_hot) and a core area of 29,090 um2.
+With 30 mismatch samples (`signoff sim signoff/kildo.toml loadstep --samples 30
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 048a1c6) the undershoot is
+292.0 mV at ss_hot, mean plus 3 sigma. The baseline of the load-step bench has
+VSNS on VSS, so its DET stays high and the start-up pull-down draws 0.4 uA
+from its GATE; its settling error 5 us after each edge rose from 1.1 to 5.1%
+to 3.6 to 9.5%.
+
+**Two parts of the attempt were dropped.** A clamp from VIN on GN became the
+worst device itself, because GN still falls 0.45 V below VSS within the 1 ns
+edge, and the clamp's drain to source reached 2.4 V. Sensing that clamp's current
+through a pfet diode to fire the hold left the diode's node resting at VIN,
+where the hold's own edges lifted it 60 mV above VIN, and a keeper strong
+enough to stop that also stopped the detection.
 
 ### Current limit and discharge
 
