@@ -380,23 +380,23 @@ With that detector the hold stops the dip booster only after microseconds, and
 the current stays above 50 mA for 1.59 to 2.85 us.
 
 **Clamps and a fast detector cut the over-stress to nanoseconds.** NMOS clamps
-from VIN with their gates on NB (XCLAMPREPN and XCLAMPGP) hold REPN and GP
-once they fall a threshold below NB, and carry nothing at rest. XDETSHORT, a
-pfet gated by VSNS, lifts DET as VSNS falls, so the hold ties GN to VSS 43 ns
-into a short at ff_cold and 65 ns at tt, where the 18 nA detector took about
-2 us. With VOUT up it leaks 0.2 nA at tt. In
-the core, a clamp on NB holds GATE. It is fed through a pfet only while VOUT
-is a threshold below VIN, because in dropout the amplifier holds GATE at about
-50 mV, where the clamp conducts. Fed from VIN alone, it raised the dropout at
-ss_cold from 144 to 158 mV on the schematic. At 048a1c6 the short reaches
-2.111 V at ff_cold, with 7.0 ns above 1.96 V on the worst device and 36 ns on
-any, and 1.885 to 2.111 V over the corners. The time above 50 mA is 0.12 to
-0.25 us. What is left lasts nanoseconds: the release's 1 ns step through the
-1 pF filter capacitors lifts GP and BP 0.16 V over VIN against the hold
-switches, VSNS's rise at the release lifts DET 33 mV over VIN through
-XDETSHORT's gate for 34 ns, GP dips below VSS in the short's first nanosecond,
-and ENB in kildo_protect is kicked 16 mV below VSS for 0.15 ns. The row stays
-listed, with the four attempts as its out_of_reach records.
+from VIN with their gates on NB (XCLAMPREPN and XCLAMPGP) hold REPN and GP once
+they fall a threshold below NB, and carry nothing at rest. XDETSHORT, a pfet
+gated by VSNS, lifts DET as VSNS falls, so the hold ties GN to VSS 43 ns into a
+short at ff_cold and 65 ns at tt, where the 18 nA detector took about 2 us.
+With VOUT up it leaks 0.2 nA at tt. In the core, a clamp on NB holds GATE. It
+is fed through a pfet only while VOUT is a threshold below VIN, because in
+dropout the amplifier holds GATE at about 50 mV, where the clamp conducts. Fed
+from VIN alone, it raised the dropout at ss_cold from 144 to 158 mV on the
+schematic. At 048a1c6 the short reaches 2.111 V at ff_cold, with 7.0 ns above
+1.96 V on the worst device and 36 ns on any, and 1.885 to 2.111 V over the
+corners. The time above 50 mA is 0.12 to 0.25 us. What is left lasts
+nanoseconds: the release's 1 ns step through the 1 pF filter capacitors lifts
+GP and BP 0.16 V over VIN against the hold switches, VSNS's rise at the release
+lifts DET 33 mV over VIN through XDETSHORT's gate for 34 ns, GP dips below VSS
+in the short's first nanosecond, and ENB in kildo_protect is kicked 16 mV below
+VSS for 0.15 ns. The row stays listed, with the four attempts as its
+out_of_reach records.
 
 **The clamps cost nothing in regulation.** They stay off while their nodes
 rest, so the regulation figures barely move. The table compares `signoff sim
@@ -416,12 +416,13 @@ worst over the corners.
 
 `signoff run signoff/kildo_core.toml -j 2` at 048a1c6 passes, with boost_dip at
 16.4 uA at worst (ss_hot) and a core area of 29,090 um2.
+
 With 30 mismatch samples (`signoff sim signoff/kildo.toml loadstep --samples 30
 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 048a1c6) the undershoot is
 292.0 mV at ss_hot, mean plus 3 sigma. The baseline of the load-step bench has
-VSNS on VSS, so its DET stays high and the start-up pull-down draws 0.4 uA
-from its GATE; its settling error 5 us after each edge rose from 1.1 to 5.1%
-to 3.6 to 9.5%.
+VSNS on VSS, so its DET stays high and the start-up pull-down draws 0.4 uA from
+its GATE. Its settling error 5 us after each edge rose from 1.1 to 5.1% to 3.6
+to 9.5%.
 
 **Two parts of the attempt were dropped.** A clamp from VIN on GN became the
 worst device itself, because GN still falls 0.45 V below VSS within the 1 ns
