@@ -15,10 +15,13 @@ into a 150 mV fall of VOUT.
 
 A current limit and an output discharge sit beside the pass device in
 kildo_protect. A sense finger in the pass array drives a resistor to VSS, and
-past the trip a PMOS mirror pulls GATE towards VIN. In the short bench
-(`signoff sim` at 2715f5e) VOUT falls 10% at a load of 22.3 to 24.2 mA, and a
-short on VOUT draws 33.4 to 42.6 mA over the corners. With EN low, an NMOS
-holds VOUT below 8 mV.
+past the trip a PMOS mirror pulls GATE towards VIN. In the run below VOUT falls
+10% at a load of 21.1 to 22.9 mA, and a short on VOUT draws
+30.9 to 41.2 mA over the corners (49.6 mA at mean plus 3 sigma of
+mismatch). With EN low, an NMOS holds VOUT below 8 mV. Clamps and a fast short
+detector keep the booster's nodes near the rails when VOUT is shorted, and
+every MOS device is checked against its 1.95 V rating on enable, start-up and
+a short.
 
 The [datasheet](doc/datasheet.md) gives the electrical characteristics over
 the corners, the typical curves, the Verilog-A model and how to integrate the
@@ -50,57 +53,70 @@ regulator.
 
 ## Results
 
-These are the figures of `signoff run signoff/kildo.toml` at commit a083134,
-as `.ci/run` ran it on a clean clone.
-Every row simulates the drawn control core as Magic extracts it (its devices
-and 1,255 fF of wiring capacitance, no wire resistance), with the pass device
-and the divider as schematic with their estimated wiring; signoff's own table
-calls that "on the schematic" because those two are not drawn. Each figure is
-the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot); the
-VOUT rows and the two mismatch rows are mean minus or plus three sigma of 30
-fixed-seed mismatch samples. The model rows compare the Verilog-A model,
-fitted at each corner, with the transistors on the same load step. The verdict
-is SIGNOFF PASS.
+These are the figures of `signoff run signoff/kildo.toml` at commit fed4ab4,
+as `.ci/run` ran it on a clean clone. The verdict is SIGNOFF OPEN, because
+stress_short is missed and listed in `signoff/pending` with four recorded
+attempts. Every row simulates the drawn control core as Magic extracts it (its
+devices and wiring capacitance, no wire resistance), with kildo_pass,
+kildo_protect and kildo_div as schematic with their estimated wiring;
+signoff's own table calls that "on the schematic" because those three are not
+drawn. Each figure is the worst over the five corners (tt, ss_cold, ss_hot,
+ff_cold, ff_hot). The VOUT rows and the rows marked as samples are mean minus
+or plus three sigma of 30 fixed-seed mismatch samples. The model rows compare
+the Verilog-A model, fitted at each corner, with the transistors on the same
+load step.
 
-| Row | Limit | Worst | Where | Core | Status |
-|---|---|---|---|---|---|
-| VOUT, least over VIN and load | at least 1.164 V | 1.1902 V | ss_cold | extracted | met |
-| VOUT, greatest over VIN and load | at most 1.236 V | 1.2184 V | ff_hot | extracted | met |
-| Dropout at 10 mA | at most 300 mV | 144 mV | ss_cold | extracted | met |
-| Ground current, VIN 1.8 V, 100 uA | at most 6 uA | 3.56 uA | tt | extracted | met |
-| Undershoot, 100 uA to 10 mA and back, 100 pF | at most 300 mV | 277.8 mV | ss_hot | extracted | met |
-| Overshoot, same step | at most 300 mV | 232.0 mV | ss_hot | extracted | met |
-| Settling, 5 us after each edge | at most 1% | 0.24% | ss_hot | extracted | met |
-| Phase margin, 100 uA and 10 mA, 0 and 100 pF | at least 45 deg | 81.6 deg | ff_cold, 100 uA, 100 pF | extracted | met |
-| Start-up, error from 50 us | at most 1% | 4e-5 % | ff_hot, 10 mA | extracted | met |
-| Model undershoot against the transistors | at most 20% | 14.2% | ff_hot | extracted and model | met |
-| Phase margin with the tail forced to each booster's cap (project row) | at least 30 deg | 39.1 deg | ff_hot, 100 uA | extracted | met |
-| Undershoot, mean + 3 sigma of 30 samples (project row) | at most 300 mV | 287.4 mV | ss_hot | extracted | met |
-| Overshoot, mean + 3 sigma of 30 samples (project row) | at most 300 mV | 259.5 mV | ss_hot | extracted | met |
-| Error from 50 us after EN rises (project row) | at most 1% | 5e-5 % | ss_hot, 10 mA | extracted | met |
-| Overshoot after EN rises (project row) | at most 300 mV | 66.1 mV | ff_hot, 100 uA | extracted | met |
-| Model's undershoot on the load step (project row) | at most 300 mV | 243.4 mV | ss_hot | model | met |
-| Model's overshoot against the transistors (stretch) | at most 20% | 9.6% | ff_cold | extracted and model | met |
-| PSRR at 10 kHz, 10 mA (stretch) | at least 40 dB | 19.9 dB | ss_hot | extracted | missed |
-| Line step 1.6 to 1.95 V and back (stretch) | at most 100 mV | 352 mV | ss_cold, 10 mA | extracted | missed |
-| Undershoot into 0 pF (stretch) | at most 300 mV | 239.3 mV | ss_hot | extracted | met |
-| Overshoot into 0 pF (stretch) | at most 300 mV | 334.8 mV | ss_hot | extracted | missed |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| VOUT, least over VIN and load, mean - 3 sigma | at least 1.164 V | 1.1862 V | ss_cold | met |
+| VOUT, greatest over VIN and load, mean + 3 sigma | at most 1.236 V | 1.2189 V | ff_hot | met |
+| Dropout at 10 mA | at most 300 mV | 157.6 mV | ff_hot | met |
+| Ground current, VIN 1.8 V, 100 uA | at most 6 uA | 3.859 uA | tt | met |
+| Undershoot, 100 uA to 10 mA and back, 100 pF | at most 300 mV | 282.0 mV | ss_hot | met |
+| Overshoot, same step | at most 300 mV | 232.1 mV | ss_hot | met |
+| Settling, 5 us after each edge | at most 1 % | 0.2401 % | ss_hot | met |
+| Phase margin, 100 uA and 10 mA, 0 and 100 pF | at least 45 deg | 81.6 deg | ff_cold 100p 100u | met |
+| Start-up, error from 50 us | at most 1 % | 2e-4 % | ss_cold 10m | met |
+| Model undershoot against the transistors | at most 20 % | 14.3 % | ff_hot | met |
+| Phase margin with the tail forced to each booster's cap (project row) | at least 30 deg | 38.9 deg | ff_hot 100p 100u | met |
+| Undershoot, mean + 3 sigma of 30 samples (project row) | at most 300 mV | 292.0 mV | ss_hot | met |
+| Overshoot, mean + 3 sigma of 30 samples (project row) | at most 300 mV | 261.5 mV | ss_hot | met |
+| Error from 50 us after EN rises (project row) | at most 1 % | 0.0126 % | ff_hot 100u | met |
+| Overshoot after EN rises (project row) | at most 300 mV | 0.389 mV | ff_hot 100u | met |
+| VOUT while EN is low, 0 A and 100 uA (project row) | at most 50 mV | 7.589 mV | ff_hot 0 | met |
+| Greatest device voltage, enable, disable and EN pulse (project row) | at most 1.96 V | 1.9594 V | ff_hot 10m | met |
+| Greatest device voltage, VIN ramp (project row) | at most 1.96 V | 1.9504 V | ff_hot 100u | met |
+| Greatest device voltage, short and its release (project row) | at most 1.96 V | 2.1057 V | ff_cold | missed |
+| Load at which VOUT is 10% low, slow ramp (project row) | at least 15 mA | 21.1 mA | ss_hot | met |
+| Same at DC, mean - 3 sigma of 30 samples (project row) | at least 15 mA | 15.6 mA | ss_hot | met |
+| Current into VOUT held at 0 V, from 5 us (project row) | at most 50 mA | 41.2 mA | ff_cold | met |
+| Same at DC, mean + 3 sigma of 30 samples (project row) | at most 50 mA | 49.6 mA | ff_cold | met |
+| Error from 50 us after the short is released (project row) | at most 1 % | 5e-4 % | ss_hot | met |
+| Model's undershoot on the load step (project row) | at most 300 mV | 250.3 mV | ss_hot | met |
+| Model's overshoot against the transistors (stretch) | at most 20 % | 9.52 % | ff_cold | met |
+| PSRR at 10 kHz, 10 mA (stretch) | at least 40 dB | 19.9 dB | ss_hot 10m | missed |
+| Line step 1.6 to 1.95 V and back (stretch) | at most 100 mV | 353.4 mV | ss_cold 10m | missed |
+| Undershoot into 0 pF (stretch) | at most 300 mV | 243.6 mV | ss_hot 0 | met |
+| Overshoot into 0 pF (stretch) | at most 300 mV | 335.5 mV | ss_hot 0 | missed |
+| Error from 50 us after a 1 us EN-low pulse (stretch) | at most 1 % | 0.01638 % | ff_hot 100u | met |
+| Time above 50 mA in a short (stretch) | at most 1 us | 0.2386 us | ss_hot | met |
+| Peak current in a short (printed) | printed | 148.7 mA | ff_cold | printed |
 
 The booster bench drives the core's VSNS input directly. Its budget rows
-(stretch) give 9.2 uA of tail 20 ns into a 150 mV fall at ss_cold (at least
-12 uA, missed), a dip cap of 30.3 to 39.7 uA (at least 20 uA, met), a rise cap
-of 23.8 to 25.6 uA, and 0.81 uA and 1.56 uA of tail for a 30 mV rise and fall
-at ff_hot (at most 0.8 uA, both missed). The undershoot misses the design's own
-target of 270 mV at ss_hot; the design notes (Drawn core) keep the attempts. On the same load step the baseline, which is the
-same netlist with the boost coupling capacitors taken out of action, reaches
-427.8 mV of undershoot, 398.7 mV of overshoot and 3.92% of settling error at
-worst. The whole table is written to `build/signoff/kildo/spec/table.md` by
-every run, and `signoff/pending` lists what is open.
+(stretch) give 7.9 uA of tail 20 ns into a 150 mV fall at ss_cold (at
+least 12 uA, missed), and 0.81 uA and 1.25 uA of tail for a 30 mV rise
+and fall at ff_hot (at most 0.8 uA, both missed). The undershoot misses the
+design's own target of 270 mV at ss_hot; the design notes (Drawn core) keep
+the attempts. On the same load step the baseline, which is the same netlist
+with the boost coupling capacitors taken out of action, reaches
+430 mV of undershoot at worst. The whole table is written to
+`build/signoff/kildo/spec/table.md` by every run, and `signoff/pending` lists
+what is open.
 
-`signoff run signoff/kildo_core.toml` at commit cc08409, with the booster
-drawn to its current schematic, is SIGNOFF PASS: no DRC violation in Magic's or
-KLayout's deck, an LVS match of 80 devices and 10 ports, and the booster's row
-boost_dip at 16.6 uA at worst (ss_hot) on the extraction (at least 12 uA).
+`signoff run signoff/kildo_core.toml` at the same commit is SIGNOFF PASS: no
+DRC violation in Magic's or KLayout's deck, an LVS match, and the booster's
+row boost_dip at 16.4 uA at worst on the extraction (at least 12 uA).
+`.ci/run` took 24 min 31 s on this 8-core machine.
 
 ## Layout
 
@@ -112,7 +128,7 @@ common-centroid input pair, the booster with its filter resistors under the
 MIM capacitors, and the Miller array of nine MIM units beside the REF
 capacitor. The booster's hold logic and its MOS capacitors form a column on
 the booster's left, and the hold switches sit next to the devices whose nodes
-they hold. The core's area is 24,831 um2 (kildo_core.area_um2 of the run above).
+they hold. The core's area is 29,090 um2 (kildo_core.area_um2 of the run above).
 `make layout` writes `build/gds/kildo_core.gds`; `make plot` renders the plot
 with KLayout's Python module.
 

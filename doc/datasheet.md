@@ -3,15 +3,18 @@
 Kildo is a 1.2 V low-dropout regulator for an always-on domain in SKY130,
 built on the 1.8 V devices. It needs no output capacitor: you can load it with
 0 to 100 pF and 100 uA to 10 mA from a 1.6 to 1.95 V rail, and it draws about
-3.6 uA of ground current. A booster adds current to the error amplifier's tail
-only while VOUT moves, so a 100 uA to 10 mA step in 100 ns dips VOUT by 278 mV
-at worst, where the same regulator without the booster dips by 428 mV.
+3.86 uA of ground current. A booster adds current to the error amplifier's tail
+only while VOUT moves, so a 100 uA to 10 mA step in 100 ns dips VOUT by 282.0 mV
+at worst, where the same regulator without the booster dips by 430 mV.
+A current limit holds a short on VOUT to about 41.2 mA, and the output is
+discharged while EN is low.
 
 The figures below are from `signoff run signoff/kildo.toml` at commit
-a083134, as `.ci/run` ran it on a clean clone (SIGNOFF PASS). Every one
-simulates the control core as Magic extracts it from the drawn layout (marked
-"extracted"), with the pass device and the divider as schematic with estimated
-wiring; the model rows are marked "model". The minimum and maximum are over
+fed4ab4, as `.ci/run` ran it on a clean clone (SIGNOFF OPEN, with only the
+short's device stress open). Every one simulates the control core as Magic
+extracts it from the drawn layout (marked "extracted"), with the pass device,
+kildo_protect and the divider as schematic with estimated wiring; the model
+rows are marked "model". The minimum and maximum are over
 the five sign-off corners and the typical is tt. Where a row is held with
 mismatch, its limits are mean minus or plus 3 sigma of 30 fixed-seed samples.
 
@@ -79,30 +82,30 @@ the Operating conditions table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| VOUT | VIN 1.6 to 1.95 V, 0.1 to 10 mA, mean -/+ 3 sigma | 1.1902 | 1.201 to 1.206 | 1.2184 | V | extracted |
-| Dropout (VOUT 2% below its value at VIN 1.8 V) | 10 mA | 99.2 | 119.1 | 144.2 | mV | extracted |
-| Ground current | VIN 1.8 V, 100 uA, tt only | | 3.56 | | uA | extracted |
-| Undershoot | 100 uA to 10 mA and back, 100 ns edges, 100 pF | 208.6 | 237.4 | 277.8 | mV | extracted |
-| Overshoot | same step | 190.6 | 204.4 | 232.0 | mV | extracted |
-| Undershoot, mean + 3 sigma | same step, 30 mismatch samples | 218.8 | 247.1 | 287.4 | mV | extracted |
-| Overshoot, mean + 3 sigma | same step, 30 mismatch samples | 214.5 | 228.2 | 259.5 | mV | extracted |
-| Settling error 5 us after each edge | same step | 0.05 | 0.11 | 0.24 | % | extracted |
-| Undershoot into 0 pF | same step, no load capacitor | 182.4 | 206.3 | 239.3 | mV | extracted |
-| Overshoot into 0 pF | same step, no load capacitor | 269.6 | 298.8 | 334.8 | mV | extracted |
-| Phase margin | 100 uA and 10 mA, 0 and 100 pF | 81.6 | 82.6 | 86.8 | deg | extracted |
-| Phase margin, tail at a booster's cap | 100 uA and 10 mA, 100 pF | 39.1 | 45.7 | 125.2 | deg | extracted |
-| PSRR | 10 kHz, 10 mA | 19.9 | 21.5 | 23.2 | dB | extracted |
-| Line step | VIN 1.6 to 1.95 V and back, 100 ns edges, 100 uA and 10 mA | 324.0 | 352.1 | 352.3 | mV | extracted |
-| Start-up error from 50 us | 10 us VIN ramp to 1.8 V, 100 uA and 10 mA | | 6e-6 | 4e-5 | % | extracted |
-| Enable error from 50 us after EN rises | 100 uA and 10 mA | | 6e-6 | 5e-5 | % | extracted |
-| Enable overshoot | 100 uA and 10 mA | 21.6 | 44.5 | 66.1 | mV | extracted |
-| Baseline undershoot (no booster) | the load step above | 351.5 | 381.2 | 427.8 | mV | extracted |
-| Baseline overshoot (no booster) | the load step above | 334.7 | 365.5 | 398.7 | mV | extracted |
-| Booster tail 20 ns into a fall | 150 mV VSNS fall in 20 ns, booster bench | 9.2 | 13.4 | 17.8 | uA | extracted |
-| Booster tail for a small rise | 30 mV VSNS rise, booster bench | 0.59 | 0.69 | 0.81 | uA | extracted |
-| Booster tail for a small fall | 30 mV VSNS fall, booster bench | 0.63 | 0.96 | 1.56 | uA | extracted |
-| Rise booster's cap | 250 mV VSNS rise, booster bench | 23.8 | 25.2 | 25.6 | uA | extracted |
-| Dip booster's cap | 250 mV VSNS fall, booster bench | 30.3 | 35.4 | 39.7 | uA | extracted |
+| VOUT | VIN 1.6 to 1.95 V, 0.1 to 10 mA, mean -/+ 3 sigma | 1.1862 | | 1.2189 | V | extracted |
+| Dropout (VOUT 2% below its value at VIN 1.8 V) | 10 mA | 117.7 | 124.5 | 157.6 | mV | extracted |
+| Ground current | VIN 1.8 V, 100 uA, tt only | | 3.86 | | uA | extracted |
+| Undershoot | 100 uA to 10 mA and back, 100 ns edges, 100 pF | 211.9 | 241.1 | 282.0 | mV | extracted |
+| Overshoot | same step | 190.8 | 204.6 | 232.1 | mV | extracted |
+| Undershoot, mean + 3 sigma | same step, 30 mismatch samples | 222.9 | 251.3 | 292.0 | mV | extracted |
+| Overshoot, mean + 3 sigma | same step, 30 mismatch samples | 216.4 | 230.1 | 261.5 | mV | extracted |
+| Settling error 5 us after each edge | same step | 0.053 | 0.113 | 0.24 | % | extracted |
+| Undershoot into 0 pF | same step, no load capacitor | 185.5 | 209.9 | 243.6 | mV | extracted |
+| Overshoot into 0 pF | same step, no load capacitor | 270.4 | 299.7 | 335.5 | mV | extracted |
+| Phase margin | 100 uA and 10 mA, 0 and 100 pF | 81.6 | 82.6 to 85.5 | 86.8 | deg | extracted |
+| Phase margin, tail at a booster's cap | 100 uA and 10 mA, 100 pF | 38.9 | 45.5 to 118.7 | 125.1 | deg | extracted |
+| PSRR | 10 kHz, 10 mA | 19.9 | 21.5 | 22.6 | dB | extracted |
+| Line step | VIN 1.6 to 1.95 V and back, 100 ns edges, 100 uA and 10 mA | 325.3 | 326.2 to 353.1 | 353.4 | mV | extracted |
+| Start-up error from 50 us | 10 us VIN ramp to 1.8 V, 100 uA and 10 mA | 2e-5 | 4e-5 to 6e-5 | 2e-4 | % | extracted |
+| Enable error from 50 us after EN rises | 100 uA and 10 mA | 1e-4 | 2e-3 to 3e-3 | 0.0126 | % | extracted |
+| Enable overshoot | 100 uA and 10 mA | 0.011 | 0.028 to 0.139 | 0.389 | mV | extracted |
+| Baseline undershoot (no booster) | the load step above | 352.7 | 382.9 | 430.1 | mV | extracted |
+| Baseline overshoot (no booster) | the load step above | 337.1 | 368.4 | 405.5 | mV | extracted |
+| Booster tail 20 ns into a fall | 150 mV VSNS fall in 20 ns, booster bench | 7.87 | 12.2 | 16.2 | uA | extracted |
+| Booster tail for a small rise | 30 mV VSNS rise, booster bench | 0.593 | 0.689 | 0.809 | uA | extracted |
+| Booster tail for a small fall | 30 mV VSNS fall, booster bench | 0.617 | 0.929 | 1.25 | uA | extracted |
+| Rise booster's cap | 250 mV VSNS rise, booster bench | 23.9 | 25.3 | 25.7 | uA | extracted |
+| Dip booster's cap | 250 mV VSNS fall, booster bench | 25.8 | 30.4 | 34.4 | uA | extracted |
 
 The ground current is held at tt only, where the specification sets it. The
 phase margin with the tail forced to each booster's cap is a margin of the
@@ -112,26 +115,108 @@ step, while the booster holds the tail up.
 ## Untrimmed accuracy
 
 VOUT is not trimmed. Mismatch of 30 fixed-seed samples gives a spread of
-3 sigma = 9.9 mV at the low end of the line and load range and 9.8 mV at the
-high end, at tt. The divider halves VOUT, so this is about 4.9 mV of offset
+3 sigma = 12.1 mV at the low end of the line and load range and 12.0 mV at the
+high end, at tt. The divider halves VOUT, so this is about 6.0 mV of offset
 referred to the amplifier's input. With process, supply, temperature and load,
-VOUT stays within 1.1902 to 1.2184 V (mean minus and plus 3 sigma over the
+VOUT stays within 1.1862 to 1.2189 V (mean minus and plus 3 sigma over the
 five corners).
+
+## Protection
+
+### Current limit
+
+A sense finger of the pass device's own length, 0.42 um wide and placed
+inside the pass array, carries about 1/1500 of the load current into a
+148 um res_high_po (about 70 kOhm at tt) in kildo_protect. When the sense
+voltage reaches the trip device's threshold, near 1 V, a PMOS mirror pulls
+GATE towards VIN, so the pass current stops rising. The limit draws no
+standing current but the sense current, and it leaks nothing into GATE at
+10 mA. The finger's drain sits near VSS while the pass device's drain sits on
+VOUT, so the current held in a short is about 1.5 to 1.8 times the limit.
+
+| Parameter | Conditions | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| Current limit (VOUT 10% low) | slow load ramp from 10 mA, short bench | 21.1 | 21.5 | 22.9 | mA |
+| Current limit, mean - 3 sigma | DC load sweep, 30 mismatch samples | 15.6 | 15.8 | 17.5 | mA |
+| Short-circuit current, held | VOUT at 0 V, from 5 us into the short | 30.9 | 34.5 | 41.2 | mA |
+| Short-circuit current, mean + 3 sigma | VOUT at 0 V at DC, 30 mismatch samples | 38.8 | 42.8 | 49.6 | mA |
+| Peak current when the short is applied | hard short in 1 ns from 10 mA | 101 | 134 | 149 | mA |
+| Time above 50 mA | same short | 0.12 | 0.15 | 0.24 | us |
+| Return to within 1% after release | 20 us short released | 8.7 | 10.3 | 12.4 | us |
+| Booster held after release | same | 21.2 | 24.3 | 25.7 | us |
+| Error from 50 us after release | same | | 9e-05 | 5e-04 | % |
+
+The short applies in 1 ns through the Miller capacitor, which drags GATE
+down before the limit can act, so the pass current peaks well above the
+held value for a short time. A short on an always-on output lasts until it is
+removed, so you should size the supply and the VOUT routing for the held
+current at mean plus 3 sigma, not for 10 mA.
+
+After a short is released, VOUT is back within 1% in the time given above,
+but the booster stays held until its delay has run again after VOUT is up.
+A load step that arrives in that window meets the regulator without its
+booster, whose undershoot is that of the baseline (up to 430 mV).
+
+### Output discharge
+
+While EN is low an NMOS (4/0.5 um) from VOUT to VSS, driven by the inverted
+EN, holds the disabled output down against the pass device's leakage. VOUT
+stays at most 7.6 mV at every corner, unloaded or into 12 kOhm, the
+worst case being ff_hot unloaded. With EN high the
+device leaks about 8 pA at ff_hot (a DC run outside the repository).
+
+### Device voltages
+
+The 1.8 V devices are rated to 1.95 V. Every MOS device of the regulator is
+checked for its gate-to-source, gate-to-drain and drain-to-source voltage in
+the enable, start-up and short benches, and the project's rows hold the
+greatest of them to 1.96 V, the rating plus 10 mV of solver tolerance.
+
+| Bench | Greatest device voltage | Device and corner | Time above 1.96 V | Row |
+|---|---|---|---|---|
+| enable | 1.9594 V | xdut.xcore.xbias.xpbfeed drain to source, ff_hot, iload 0 | 0.0 ns (longest of any device 0.0 ns) | stress_enable, met |
+| startup | 1.9504 V | xdut.xcore.xboost.xdip drain to source, ff_hot, iload 100u | 0.0 ns (longest of any device 0.0 ns) | stress_startup, met |
+| short | 2.1057 V | xdut.xcore.xboost.xholdgp gate to drain, ff_cold | 7.2 ns (longest of any device 36.5 ns) | stress_short, missed, listed |
+
+### Load capacitance
+
+The specification's load-step rows are taken into 100 pF. With less load
+capacitance the overshoot grows, because VOUT rises faster than the loop can
+follow when the load falls. These figures are the same 100 uA to 10 mA step
+with 100 ns edges at the two hot corners, where it is worst
+(`signoff sim signoff/kildo.toml loadstep --corner ss_hot,ff_hot --at
+cload=0,10p,30p,100p` at commit 6dcc860).
+
+| Load capacitance | Undershoot, ss_hot | Overshoot, ss_hot | Undershoot, ff_hot | Overshoot, ff_hot |
+|---|---|---|---|---|
+| 0 pF | 242.8 mV | 335.4 mV | 222.7 mV | 332.0 mV |
+| 10 pF | 251.6 mV | 292.6 mV | 231.2 mV | 287.5 mV |
+| 30 pF | 261.6 mV | 265.8 mV | 240.7 mV | 262.4 mV |
+| 100 pF | 281.0 mV | 232.6 mV | 258.7 mV | 230.9 mV |
+
+Below about 10 pF the overshoot exceeds 300 mV. Keep at least 10 pF on VOUT
+if your domain cannot take that.
+
+The Verilog-A model has no current limit and no output discharge yet, so a
+fault run on the model does not show either.
 
 ## Figures that are not met
 
-These rows are printed by every sign-off and gate nothing. Each is listed in
-`signoff/pending` with its reason.
+The stretch rows and the design's own targets below are printed by every
+sign-off and gate nothing. The device stress in a short is a binding row of the
+project's own that is missed after four recorded attempts (Protection, Device
+voltages). Each is listed in `signoff/pending` with its reason.
 
 | Row | Target | Worst | Where |
 |---|---|---|---|
 | PSRR at 10 kHz, 10 mA | at least 40 dB | 19.9 dB | ss_hot |
-| Line step 1.6 to 1.95 V and back | at most 100 mV | 352.3 mV | ss_cold, 10 mA |
-| Overshoot into 0 pF | at most 300 mV | 334.8 mV | ss_hot |
-| Booster tail 20 ns into a 150 mV fall | at least 12 uA | 9.2 uA | ss_cold |
+| Line step 1.6 to 1.95 V and back | at most 100 mV | 353.4 mV | ss_cold, 10 mA |
+| Overshoot into 0 pF | at most 300 mV | 335.5 mV | ss_hot |
+| Booster tail 20 ns into a 150 mV fall | at least 12 uA | 7.9 uA | ss_cold |
 | Booster tail for a 30 mV rise | at most 0.8 uA | 0.81 uA | ff_hot |
-| Booster tail for a 30 mV fall | at most 0.8 uA | 1.56 uA | ff_hot |
-| Undershoot against the design's own target | at most 270 mV | 277.8 mV | ss_hot |
+| Booster tail for a 30 mV fall | at most 0.8 uA | 1.25 uA | ff_hot |
+| Undershoot against the design's own target | at most 270 mV | 282.0 mV | ss_hot |
+| Greatest device voltage in a short (binding row, open) | at most 1.96 V | 2.1057 V | ff_cold |
 
 The falling line step is not met by design: the PMOS boost device senses
 VIN minus VOUT, so when VIN falls both boosters stay off and VOUT follows VIN
@@ -239,15 +324,16 @@ The netlists need the kit's continuous models. Your deck loads them with
 
 (or `ss`, `ff`). The binned library under `libs.tech/ngspice` refuses the
 core's device sizes ("could not find a valid modelname"). Instantiate the
-regulator as `blocks/kildo_ldo.spice` does, with the three leaf cells
-kildo_core, kildo_pass and kildo_div.
+regulator as `blocks/kildo_ldo.spice` does, with the four leaf cells
+kildo_core, kildo_pass, kildo_protect and kildo_div.
 
 | Cell | Area | Source |
 |---|---|---|
-| kildo_core | 22,706 um2 | LVS run of `signoff run signoff/kildo_core.toml` at commit a083134 |
+| kildo_core | 29,090 um2 | LVS run of `signoff run signoff/kildo_core.toml` at commit fed4ab4 |
 | kildo_pass | about 900 um2 | estimated: 64 fingers of 10 um at a 0.86 um pitch (about 550 um2) and a guard ring |
 | kildo_div | about 3,100 um2 | estimated: twenty 0.35 by 99.4 um res_high_po strips at 0.83 um pitch (about 1,740 um2) and the two MIM capacitors with their margins |
-| total | about 26,700 um2 | |
+| kildo_protect | about 3,700 um2 | estimated: the 2.4 mm XRSLOW string folded at 0.83 um pitch (about 2,100 um2), the sense, trip and shunt resistors, the 12 by 12 um XSLOWCAP and the devices, with guard rings |
+| total | about 36,800 um2 | |
 
-The pass device and the divider are not drawn yet; their wiring is estimated
-in their schematics.
+The pass device, kildo_protect and the divider are not drawn yet; their
+wiring is estimated in their schematics.

@@ -550,7 +550,7 @@ from 42.1 to 42.4 mA without mismatch, and its mean plus 3 sigma from 48.3 to
 51.0 mA, over the 50 mA row (`.ci/run` on a clean clone of 5571462). XRSENSE is
 now 148 um, about 70 kOhm at tt. `signoff sim signoff/kildo.toml short_dc
 --corner ff_cold,ss_hot --samples 30` then gives 49.64 mA at ff_cold and a
-limit of 15.56 mA at mean minus 3 sigma at ss_hot. Both rows now hold with
+limit of 15.56 mA at mean minus 3 sigma at ss_hot. On the clean-clone run at fed4ab4 the dropout at ff_hot, where the limit acts at the dropout point, is 157.6 mV (148.8 mV at 142 um), and the ground current at tt stays 3.859 uA. Both rows now hold with
 under a quarter of a sigma to spare, so the resistor alone has no more room.
 A second sense finger, the other lever, takes the ground current over its
 budget (4.12 uA at tt).
@@ -730,3 +730,14 @@ for `kildo.toml`, with the 80 s of `kildo_core.toml` beside them, or about 17
 minutes for `make test` against the 29 to 33 minutes before. On 2 cores it
 would take about an hour. These are estimates until the next clean-clone run
 of `.ci/run`.
+
+**The measured regression is longer than the estimate.** On a clean clone
+with an empty HOME, `.ci/run` took 27 min 57 s at 5571462, a run that failed
+short_circuit_mismatch and shared the machine with other simulations, and
+24 min 31 s at fed4ab4 on this 8-core machine with nothing else running. In the second
+run the spec of `kildo.toml` took 1184 s and its faults 255 s. The
+estimate left out the 150 runs of the new short_dc deck (about 6 s each), the
+longer stress list and the booster's new devices, and the model bench, at about
+320 s a run, still dominates the faults. The 22 minute aim is missed and
+listed in `signoff/pending`. The model's two booster decks, which keep a 1 ns
+step over their whole 101 us, are the next cut to make.
