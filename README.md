@@ -128,7 +128,8 @@ common-centroid input pair, the booster with its filter resistors under the
 MIM capacitors, and the Miller array of nine MIM units beside the REF
 capacitor. The booster's hold logic and its MOS capacitors form a column on
 the booster's left, and the hold switches sit next to the devices whose nodes
-they hold. The core's area is 29,090 um2 (kildo_core.area_um2 of the run above).
+they hold. The short clamps sit at the booster's right end, and the GATE clamp
+and the start-up pull-down below the REF capacitor. The core's area is 29,090 um2 (kildo_core.area_um2 of the run above).
 `make layout` writes `build/gds/kildo_core.gds`; `make plot` renders the plot
 with KLayout's Python module.
 
