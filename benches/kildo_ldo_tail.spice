@@ -4,6 +4,6 @@
 .subckt kildo_ldo_tail VIN VSS VOUT VREF IBIAS EN TAIL FBDIV FBAMP
 xcore VIN VSS EN VREF FBAMP IBIAS VOUT gate VOUT TAIL kildo_core
 xpass VIN gate VOUT sense kildo_pass
-xprotect VIN VSS EN gate sense VOUT kildo_protect
+xprotect VIN VSS EN gate sense VOUT FBAMP kildo_protect
 xdiv VOUT FBDIV VSS kildo_div
 .ends kildo_ldo_tail
