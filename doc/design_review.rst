@@ -5,13 +5,15 @@ The plan was reviewed before design by passes that worked concrete cases
 through it step by step, and the first cut was reviewed the same way (rows 18 to
 26). The signed-off design and its protection plan were reviewed next (rows 27
 to 35), then the protected design and the plan for drawing the rest (rows 36
-to 44). The table keeps each failing case that held, how the plan or the
-circuit answers it, and the run that covers it. Rows 38, 39, 41 and 42 concern
+to 44). Row 45 came from a run at a crossing of the ranges. The table keeps
+each failing case that held, how the plan or the circuit answers it, and the
+run that covers it. Rows 38, 39, 41 and 42 concern
 the drawn pass device, kildo_protect and divider, which are not drawn yet, so
 they are not in the table. Figures of rows 1 to 26 are from
 ``signoff run signoff/kildo.toml`` and ``signoff run signoff/kildo_core.toml``
-at commit a083134, and those of rows 27 to 44 from the same runs at commit
-fed4ab4, on the extracted control core with the other leaves as schematic,
+at commit a083134, and those of rows 27 to 45 from the same runs and
+``signoff run signoff/kildo_passives.toml`` at commit 445e500, on the
+extracted control core with the other leaves as schematic,
 worst over the five corners unless a corner is named.
 
 .. list-table::
@@ -234,12 +236,12 @@ worst over the five corners unless a corner is named.
      - No current limit: a short on VOUT drew 153.8 mA at ff_cold, 116.1 mA
        at tt and 76.7 mA at ss_hot through a pass device strapped for 10 mA.
      - reliability; blocks drawing the pass device
-     - A 0.42 um sense finger in the pass array into a 148 um res_high_po;
+     - A 0.42 um sense finger in the pass array into a res_high_po string;
        kildo_protect's trip device turns on a PMOS mirror that pulls GATE up
        (design notes, Protection); project rows current_limit and
        short_circuit
-     - short bench, every corner: limit 21.1 to 22.9 mA, short
-       30.9 to 41.2 mA; fault limit_resistor_short fails
+     - short bench, every corner: limit 32.5 to 47.9 mA, short
+       26.2 to 36.2 mA; fault limit_resistor_short fails
        short_circuit at every corner
    * - 29
      - Overshoot below about 10 pF: the same step gives 334.8 mV at 0 pF,
@@ -280,7 +282,7 @@ worst over the five corners unless a corner is named.
      - breaks the stress rule in a bench that had none
      - The short bench prints stress_v under the row stress_short; clamps
        and a fast detector (row 43)
-     - short bench, every corner: stress_short 2.1057 V at ff_cold (missed,
+     - short bench, every corner: stress_short 2.0885 V at ff_cold (missed,
        listed with four attempts, see row 43)
    * - 34
      - The start of a short is not limited: Cc drags GATE to about 0 V while
@@ -289,28 +291,29 @@ worst over the five corners unless a corner is named.
      - Pull-up of 100 uA at ff_cold and 55 uA at tt at full overdrive, its
        slope held below 400 uS; short_ma read from 5 us into the short; the
        booster held within nanoseconds of a short (row 43)
-     - short bench: peak 101 to 149 mA, 0.12 to 0.24 us above
+     - short bench: peak 101 to 151 mA, 0.10 to 0.22 us above
        50 mA (stretch row short_over, met)
    * - 35
      - The sensed ratio moves with the drain voltages, so a trip set near the
        15 mA row would add dropout and leak into GATE at 10 mA.
      - dropout, load regulation
      - Trip set by the 50 mA row and the sense finger's mismatch; a
-       200 kOhm shunt holds the mirror off below the trip
-     - dropout, every corner: 157.6 mV at ff_hot, where the limit acts at
-       the dropout point (listed as a target); ss_cold 144.2 mV
+       200 kOhm shunt holds the mirror off below the trip; a cascode holds
+       the finger's drain near VOUT (row 45)
+     - dropout, every corner: 144.2 mV at worst (ss_cold), 101.4 mV at
+       ff_hot, where the limit no longer acts
    * - 36
      - The stress list covered the booster, kildo_protect and the pass device
        only; with every device checked, the amplifier's XDISABLE reached
        2.002 V at tt and XPULLUP 2.048 V at ss_hot in the short.
      - stress rows judged on part of the circuit
      - ``benches/stress_devices.tcl`` types out every MOS device of the
-       regulator (81) from the block netlists; ``tests/stress_list.tcl``
+       regulator (83) from the block netlists; ``tests/stress_list.tcl``
        regenerates it and names a dropped device; stress.meas prints
        stress_over_ns and stress_longest_ns
      - enable, start-up and short benches, every corner, on the full list:
        stress_enable 1.9594 V, stress_startup 1.9504 V (met), stress_short
-       2.1057 V (listed)
+       2.0885 V (listed)
    * - 37
      - The regression had no room: two clean-clone runs of ``.ci/run`` took
        29 min 21 s and 32 min 56 s.
@@ -318,7 +321,8 @@ worst over the five corners unless a corner is named.
      - dc and dropout sweep only where their figures can lie; the mismatch
        rows' load step without the baseline; the 1 ns step only near edges;
        faults given more cores (design notes, Benches)
-     - ``.ci/run`` on a clean clone at fed4ab4: 24 min 31 s
+     - ``.ci/run`` on a clean clone: 24 min 31 s at fed4ab4, 37 min 48 s at
+       445e500 with the configuration of row 45 (listed)
    * - 40
      - The sense finger sets the short's spread: ten samples at ff_cold gave
        a mean of 42.1 mA with a sigma of 3.1 mA, so mean plus 3 sigma was
@@ -326,9 +330,9 @@ worst over the five corners unless a corner is named.
      - short_circuit on real parts
      - DC short deck ``benches/short_dc.spice``; rows short_circuit_mismatch
        and current_limit_mismatch with 30 fixed-seed samples at every corner;
-       the sense resistor lengthened from 140 to 148 um
-     - short_dc, every corner, 30 samples: short mean + 3 sigma 49.6 mA at
-       worst (ff_cold), limit mean - 3 sigma 15.6 mA at worst (ss_hot)
+       the limit folded back in a short (row 45)
+     - short_dc, every corner, 30 samples: short mean + 3 sigma 43.9 mA at
+       worst (ff_cold), limit mean - 3 sigma 27.1 mA at worst (ff_hot)
    * - 43
      - The short's over-stress lasted microseconds: at ff_cold REPN stayed
        below VSS for 1.9 us until the 18 nA detector fired, with XREPBIASN at
@@ -337,8 +341,8 @@ worst over the five corners unless a corner is named.
      - NMOS clamps from VIN on NB for REPN and GP, a clamp on GATE fed only
        while VOUT is low, and XDETSHORT, which fires the hold within
        nanoseconds
-     - short bench, every corner: 2.1057 V at ff_cold, the worst device
-       7.2 ns above 1.96 V (from 2.343 V and 1879 ns); the release's 1 ns
+     - short bench, every corner: 2.0885 V at ff_cold, the worst device
+       7.4 ns above 1.96 V (from 2.343 V and 1879 ns); the release's 1 ns
        step through the filter capacitors is what remains (listed)
    * - 44
      - After a short is released the booster stays held until the delay has
@@ -346,5 +350,11 @@ worst over the five corners unless a corner is named.
        regulator.
      - minor, no row
      - Stated in the datasheet's Protection section
-     - short bench, every corner: VOUT back within 1% 8.7 to 12.4 us
-       after release, and the hold lets go 21.2 to 25.7 us after it
+     - short bench, every corner: VOUT back within 1% 9.0 to 12.8 us
+       after release, and the hold lets go 21.6 to 26.0 us after it
+   * - 45
+     - At ff with high-resistance poly the limit acted at 10 mA: dropout
+       351.3 mV, VOUT 1.1287 V at mean - 3 sigma.
+     - dropout, VOUT
+     - FB-gated cascode on the sense finger; foldback
+     - kildo_passives, 30 samples: 113.4 mV, 1.1869 V

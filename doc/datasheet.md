@@ -3,14 +3,14 @@
 Kildo is a 1.2 V low-dropout regulator for an always-on domain in SKY130,
 built on the 1.8 V devices. It needs no output capacitor: you can load it with
 0 to 100 pF and 100 uA to 10 mA from a 1.6 to 1.95 V rail, and it draws about
-3.86 uA of ground current. A booster adds current to the error amplifier's tail
+3.72 uA of ground current. A booster adds current to the error amplifier's tail
 only while VOUT moves, so a 100 uA to 10 mA step in 100 ns dips VOUT by 282.0 mV
 at worst, where the same regulator without the booster dips by 430 mV.
-A current limit holds a short on VOUT to about 41.2 mA, and the output is
+A current limit holds a short on VOUT to at most 36.2 mA, and the output is
 discharged while EN is low.
 
 The figures below are from `signoff run signoff/kildo.toml` at commit
-fed4ab4, as `.ci/run` ran it on a clean clone (SIGNOFF OPEN, with only the
+445e500, as `.ci/run` ran it on a clean clone (SIGNOFF OPEN, with only the
 short's device stress open). Every one simulates the control core as Magic
 extracts it from the drawn layout (marked "extracted"), with the pass device,
 kildo_protect and the divider as schematic with estimated wiring; the model
@@ -82,25 +82,25 @@ the Operating conditions table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| VOUT | VIN 1.6 to 1.95 V, 0.1 to 10 mA, mean -/+ 3 sigma | 1.1862 | | 1.2189 | V | extracted |
-| Dropout (VOUT 2% below its value at VIN 1.8 V) | 10 mA | 117.7 | 124.5 | 157.6 | mV | extracted |
-| Ground current | VIN 1.8 V, 100 uA, tt only | | 3.86 | | uA | extracted |
+| VOUT | VIN 1.6 to 1.95 V, 0.1 to 10 mA, mean -/+ 3 sigma | 1.1858 | | 1.2196 | V | extracted |
+| Dropout (VOUT 2% below its value at VIN 1.8 V) | 10 mA | 101.4 | 119.1 | 144.2 | mV | extracted |
+| Ground current | VIN 1.8 V, 100 uA, tt only | | 3.72 | | uA | extracted |
 | Undershoot | 100 uA to 10 mA and back, 100 ns edges, 100 pF | 211.9 | 241.1 | 282.0 | mV | extracted |
-| Overshoot | same step | 190.8 | 204.6 | 232.1 | mV | extracted |
-| Undershoot, mean + 3 sigma | same step, 30 mismatch samples | 222.9 | 251.3 | 292.0 | mV | extracted |
-| Overshoot, mean + 3 sigma | same step, 30 mismatch samples | 216.4 | 230.1 | 261.5 | mV | extracted |
-| Settling error 5 us after each edge | same step | 0.053 | 0.113 | 0.24 | % | extracted |
+| Overshoot | same step | 190.9 | 204.7 | 232.2 | mV | extracted |
+| Undershoot, mean + 3 sigma | same step, 30 mismatch samples | 222.9 | 251.3 | 291.9 | mV | extracted |
+| Overshoot, mean + 3 sigma | same step, 30 mismatch samples | 216.5 | 230.2 | 261.6 | mV | extracted |
+| Settling error 5 us after each edge | same step | 0.054 | 0.116 | 0.245 | % | extracted |
 | Undershoot into 0 pF | same step, no load capacitor | 185.5 | 209.9 | 243.6 | mV | extracted |
-| Overshoot into 0 pF | same step, no load capacitor | 270.4 | 299.7 | 335.5 | mV | extracted |
-| Phase margin | 100 uA and 10 mA, 0 and 100 pF | 81.6 | 82.6 to 85.5 | 86.8 | deg | extracted |
-| Phase margin, tail at a booster's cap | 100 uA and 10 mA, 100 pF | 38.9 | 45.5 to 118.7 | 125.1 | deg | extracted |
+| Overshoot into 0 pF | same step, no load capacitor | 270.5 | 299.8 | 335.5 | mV | extracted |
+| Phase margin | 100 uA and 10 mA, 0 and 100 pF | 81.6 | 82.5 to 85.5 | 86.7 | deg | extracted |
+| Phase margin, tail at a booster's cap | 100 uA and 10 mA, 100 pF | 39.0 | 45.5 to 118.8 | 125.1 | deg | extracted |
 | PSRR | 10 kHz, 10 mA | 19.9 | 21.5 | 22.6 | dB | extracted |
-| Line step | VIN 1.6 to 1.95 V and back, 100 ns edges, 100 uA and 10 mA | 325.3 | 326.2 to 353.1 | 353.4 | mV | extracted |
+| Line step | VIN 1.6 to 1.95 V and back, 100 ns edges, 100 uA and 10 mA | 325.2 | 326.1 to 353.1 | 353.4 | mV | extracted |
 | Start-up error from 50 us | 10 us VIN ramp to 1.8 V, 100 uA and 10 mA | 2e-5 | 4e-5 to 6e-5 | 2e-4 | % | extracted |
 | Enable error from 50 us after EN rises | 100 uA and 10 mA | 1e-4 | 2e-3 to 3e-3 | 0.0126 | % | extracted |
-| Enable overshoot | 100 uA and 10 mA | 0.011 | 0.028 to 0.139 | 0.389 | mV | extracted |
-| Baseline undershoot (no booster) | the load step above | 352.7 | 382.9 | 430.1 | mV | extracted |
-| Baseline overshoot (no booster) | the load step above | 337.1 | 368.4 | 405.5 | mV | extracted |
+| Enable overshoot | 100 uA and 10 mA | 0.013 | 0.028 to 0.150 | 0.389 | mV | extracted |
+| Baseline undershoot (no booster) | the load step above | 352.7 | 383.0 | 430.2 | mV | extracted |
+| Baseline overshoot (no booster) | the load step above | 337.1 | 368.5 | 405.5 | mV | extracted |
 | Booster tail 20 ns into a fall | 150 mV VSNS fall in 20 ns, booster bench | 7.87 | 12.2 | 16.2 | uA | extracted |
 | Booster tail for a small rise | 30 mV VSNS rise, booster bench | 0.593 | 0.689 | 0.809 | uA | extracted |
 | Booster tail for a small fall | 30 mV VSNS fall, booster bench | 0.617 | 0.929 | 1.25 | uA | extracted |
@@ -115,42 +115,75 @@ step, while the booster holds the tail up.
 ## Untrimmed accuracy
 
 VOUT is not trimmed. Mismatch of 30 fixed-seed samples gives a spread of
-3 sigma = 12.1 mV at the low end of the line and load range and 12.0 mV at the
-high end, at tt. The divider halves VOUT, so this is about 6.0 mV of offset
+3 sigma = 12.7 mV at the low end of the line and load range and 12.6 mV at the
+high end, at tt. The divider halves VOUT, so this is about 6.3 mV of offset
 referred to the amplifier's input. With process, supply, temperature and load,
-VOUT stays within 1.1862 to 1.2189 V (mean minus and plus 3 sigma over the
+VOUT stays within 1.1858 to 1.2196 V (mean minus and plus 3 sigma over the
 five corners).
+
+## Opposite corners of transistors and passives
+
+The sign-off corners pair slow transistors with high-resistance poly and high
+MIM capacitance, and fast transistors with low. The opposite pairings stress
+the current limit most: fast transistors with high-resistance poly bring it
+nearest the rated load, and slow transistors with low-resistance poly at
+VIN 1.6 V pass the most current in a short. `signoff run
+signoff/kildo_passives.toml` holds those rows there, with 30 fixed-seed
+mismatch samples, on the same netlists as the table above (commit 445e500).
+
+| Parameter | Conditions | ff, res and cap high, 0 C | Same, 70 C | Limit | Unit |
+|---|---|---|---|---|---|
+| VOUT, mean - 3 sigma | VIN 1.6 to 1.95 V, 0.1 to 10 mA | 1.1869 | 1.1876 | at least 1.164 | V |
+| VOUT, mean + 3 sigma | same | 1.2168 | 1.2184 | at most 1.236 | V |
+| Dropout, mean + 3 sigma | 10 mA | 113.4 | 104.5 | at most 300 | mV |
+| Current limit, mean - 3 sigma | DC load sweep | 20.5 | 18.7 | at least 15 | mA |
+
+At ss with res and cap low, 70 C and VIN 1.6 V, the short-circuit current at
+DC is 47.7 mA at mean plus 3 sigma, against the same 50 mA as at the sign-off
+corners.
 
 ## Protection
 
 ### Current limit
 
 A sense finger of the pass device's own length, 0.42 um wide and placed
-inside the pass array, carries about 1/1500 of the load current into a
-148 um res_high_po (about 70 kOhm at tt) in kildo_protect. When the sense
-voltage reaches the trip device's threshold, near 1 V, a PMOS mirror pulls
-GATE towards VIN, so the pass current stops rising. The limit draws no
+inside the pass array, carries about 1/1500 of the load current. In
+kildo_protect a PMOS cascode gated by FB holds the finger's drain near VOUT,
+so the finger keeps its share as the pass device enters triode near dropout,
+and passes the current into a 100 um res_high_po (about 47 kOhm at tt) in
+series with an 80 um one, which an NMOS gated by VOUT shorts while VOUT is up.
+When the sense voltage reaches the trip device's threshold, a PMOS mirror
+pulls GATE towards VIN, so the pass current stops rising. The limit draws no
 standing current but the sense current, and it leaks nothing into GATE at
-10 mA. The finger's drain sits near VSS while the pass device's drain sits on
-VOUT, so the current held in a short is about 1.5 to 1.8 times the limit.
+10 mA or at the dropout point.
+
+The limit folds back as VOUT falls. In a short FB is at 0 V, the cascode
+opens fully and the NMOS lets go of the lower resistor, so the held current is
+at or below the current limit (the load at which VOUT is 10% low). At VIN 1.6 V
+on the slow corners the finger's headroom runs out before the pass device's,
+which puts the limit at 39 to 48 mA there. A resistive overload past the limit
+pulls VOUT down further than the limit alone would, and VOUT recovers once the load, taken at 1.2 V, falls below the
+held short current.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Current limit (VOUT 10% low) | slow load ramp from 10 mA, short bench | 21.1 | 21.5 | 22.9 | mA |
-| Current limit, mean - 3 sigma | DC load sweep, 30 mismatch samples | 15.6 | 15.8 | 17.5 | mA |
-| Short-circuit current, held | VOUT at 0 V, from 5 us into the short | 30.9 | 34.5 | 41.2 | mA |
-| Short-circuit current, mean + 3 sigma | VOUT at 0 V at DC, 30 mismatch samples | 38.8 | 42.8 | 49.6 | mA |
-| Peak current when the short is applied | hard short in 1 ns from 10 mA | 101 | 134 | 149 | mA |
-| Time above 50 mA | same short | 0.12 | 0.15 | 0.24 | us |
-| Return to within 1% after release | 20 us short released | 8.7 | 10.3 | 12.4 | us |
-| Booster held after release | same | 21.2 | 24.3 | 25.7 | us |
-| Error from 50 us after release | same | | 9e-05 | 5e-04 | % |
+| Current limit (VOUT 10% low) | slow load ramp from 10 mA, short bench | 32.5 | 37.6 | 47.9 | mA |
+| Current limit, mean - 3 sigma | DC load sweep, 30 mismatch samples | 27.1 | 30.1 | 41.3 | mA |
+| Short-circuit current, held | VOUT at 0 V, from 5 us into the short | 26.2 | 29.7 | 36.2 | mA |
+| Short-circuit current, mean + 3 sigma | VOUT at 0 V at DC, 30 mismatch samples | 33.1 | 37.1 | 43.9 | mA |
+| Peak current when the short is applied | hard short in 1 ns from 10 mA | 101 | 135 | 151 | mA |
+| Time above 50 mA | same short | 0.10 | 0.14 | 0.22 | us |
+| Return to within 1% after release | 20 us short released | 9.0 | 10.7 | 12.8 | us |
+| Booster held after release | same | 21.6 | 24.6 | 26.0 | us |
+| Error from 50 us after release | same | | 1e-04 | 6e-04 | % |
 
 The short applies in 1 ns through the Miller capacitor, which drags GATE
 down before the limit can act, so the pass current peaks well above the
-held value for a short time. A short on an always-on output lasts until it is
-removed, so you should size the supply and the VOUT routing for the held
-current at mean plus 3 sigma, not for 10 mA.
+held value for a short time. An overload on an always-on output lasts until it
+is removed, so you should size the supply and the VOUT routing for the higher
+of the current limit and the held short current at mean plus 3 sigma, not for
+10 mA. That is the limit at the slow corners, 52.9 mA at ss_hot at mean plus
+3 sigma in the DC load sweep.
 
 After a short is released, VOUT is back within 1% in the time given above,
 but the booster stays held until its delay has run again after VOUT is up.
@@ -176,7 +209,7 @@ greatest of them to 1.96 V, the rating plus 10 mV of solver tolerance.
 |---|---|---|---|---|
 | enable | 1.9594 V | xdut.xcore.xbias.xpbfeed drain to source, ff_hot, iload 0 | 0.0 ns (longest of any device 0.0 ns) | stress_enable, met |
 | startup | 1.9504 V | xdut.xcore.xboost.xdip drain to source, ff_hot, iload 100u | 0.0 ns (longest of any device 0.0 ns) | stress_startup, met |
-| short | 2.1057 V | xdut.xcore.xboost.xholdgp gate to drain, ff_cold | 7.2 ns (longest of any device 36.5 ns) | stress_short, missed, listed |
+| short | 2.0885 V | xdut.xcore.xboost.xholdgp gate to drain, ff_cold | 7.4 ns (longest of any device 35.4 ns) | stress_short, missed, listed |
 
 ### Load capacitance
 
@@ -216,7 +249,7 @@ voltages). Each is listed in `signoff/pending` with its reason.
 | Booster tail for a 30 mV rise | at most 0.8 uA | 0.81 uA | ff_hot |
 | Booster tail for a 30 mV fall | at most 0.8 uA | 1.25 uA | ff_hot |
 | Undershoot against the design's own target | at most 270 mV | 282.0 mV | ss_hot |
-| Greatest device voltage in a short (binding row, open) | at most 1.96 V | 2.1057 V | ff_cold |
+| Greatest device voltage in a short (binding row, open) | at most 1.96 V | 2.0885 V | ff_cold |
 
 The falling line step is not met by design: the PMOS boost device senses
 VIN minus VOUT, so when VIN falls both boosters stay off and VOUT follows VIN
@@ -227,8 +260,7 @@ targets for the booster alone on the booster bench.
 
 The curves come from `make plots` (the plot decks of `plots/` through
 `signoff/plots/kildo_plots.toml` on the extracted core, and the model bench
-for the last two), which on a clean clone at commit 6b12d5b drew these files
-byte for byte in about seven minutes.
+for the last two), which drew these files on a clean clone at commit 445e500.
 
 ![Load step at tt](plots/loadstep_tt.png)
 
@@ -293,11 +325,11 @@ step:
 
 | Figure | Min | Typ | Max | Limit |
 |---|---|---|---|---|
-| Model's undershoot against the transistors' | 10.6% | 12.4% | 14.2% | at most 20% |
-| Model's undershoot | 179.7 mV | 207.9 mV | 243.4 mV | at most 300 mV |
-| Model's overshoot against the transistors' (stretch) | 2.7% | 7.4% | 9.6% | at most 20% |
+| Model's undershoot against the transistors' | 10.7% | 12.9% | 14.3% | at most 20% |
+| Model's undershoot | 181.9 mV | 210.1 mV | 250.3 mV | at most 300 mV |
+| Model's overshoot against the transistors' (stretch) | 1.7% | 7.4% | 9.6% | at most 20% |
 
-The model's undershoot is low by 10.6 to 14.2%. Its dip booster rises a few
+The model's undershoot is low by 10.7 to 14.3%. Its dip booster rises a few
 nanoseconds ahead of the transistors'; without the booster (the planted fault
 boost_bias_off) the model lies within 2.3% at ss_hot and 7.4% at tt (`signoff sim signoff/kildo.toml model --corner ss_hot,tt` on a copy with the fault's patch applied, at a083134) of the transistors.
 
@@ -329,10 +361,10 @@ kildo_core, kildo_pass, kildo_protect and kildo_div.
 
 | Cell | Area | Source |
 |---|---|---|
-| kildo_core | 29,090 um2 | LVS run of `signoff run signoff/kildo_core.toml` at commit fed4ab4 |
+| kildo_core | 29,090 um2 | LVS run of `signoff run signoff/kildo_core.toml` at commit 445e500 |
 | kildo_pass | about 900 um2 | estimated: 64 fingers of 10 um at a 0.86 um pitch (about 550 um2) and a guard ring |
 | kildo_div | about 3,100 um2 | estimated: twenty 0.35 by 99.4 um res_high_po strips at 0.83 um pitch (about 1,740 um2) and the two MIM capacitors with their margins |
-| kildo_protect | about 3,700 um2 | estimated: the 2.4 mm XRSLOW string folded at 0.83 um pitch (about 2,100 um2), the sense, trip and shunt resistors, the 12 by 12 um XSLOWCAP and the devices, with guard rings |
+| kildo_protect | about 3,700 um2 | estimated: the 2.4 mm XRSLOW string folded at 0.83 um pitch (about 2,100 um2), the sense, fold, trip and shunt resistors, the 12 by 12 um XSLOWCAP and the devices, with guard rings |
 | total | about 36,800 um2 | |
 
 The pass device, kildo_protect and the divider are not drawn yet; their
