@@ -4,11 +4,9 @@
 * Sense the pass current
 * The cascode holds the finger's drain about a threshold above FB, close to the
 * pass device's drain on VOUT, so the sensed share stays put as the pass device
-* enters triode near dropout. Without it the finger's share rose by half at
-* VIN 1.6 V and the limit took the rated 10 mA at ff with high-resistance poly.
-* In a short FB is at 0 V and the cascode is fully on. The lvt device at 0.5 um
-* sits within 0.2 V of VOUT at 10 mA over the corners; a narrower one drops too
-* much in a short at ss and starves the finger.
+* enters triode near dropout. In a short FB is at 0 V and the cascode is fully
+* on. The lvt device at 0.5 um sits within 0.2 V of VOUT at 10 mA over the
+* corners; a narrower one drops too much in a short at ss and starves the finger.
 XCASCODE sensed FB SENSE VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 47 kOhm at tt trips at about 20 uA of sense current while VOUT is up
 XRSENSE sensed fold VSS sky130_fd_pr__res_high_po w=0.69 l=100
@@ -25,7 +23,7 @@ XFOLD fold VOUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 * zero-temperature-coefficient point: the trip voltage then moves 4% from 0 to 70 C,
 * against about 10% for a trip device in weak inversion
 XTRIP mirror sensed degeneration VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 7 kOhm holds the pull-up's slope, d I(GATE) / d V(GATE), to 390 uS at ff_cold,
+* 7 kOhm limits the pull-up's slope, d I(GATE) / d V(GATE), which must stay
 * below the 400 uS of 1/Rz, above which the limit loop would ring
 XRTRIP degeneration VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14
 
