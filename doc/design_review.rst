@@ -358,3 +358,9 @@ worst over the five corners unless a corner is named.
      - dropout, VOUT
      - FB-gated cascode on the sense finger; foldback
      - kildo_passives, 30 samples: 113.4 mV, 1.1869 V
+   * - 46
+     - A load step within 50 us of EN rising or the VIN ramp starting meets
+       the booster still held and dips as the baseline does.
+     - undershoot
+     - Stated under the datasheet's Electrical characteristics table
+     - A run outside CI

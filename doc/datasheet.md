@@ -110,7 +110,12 @@ the Operating conditions table.
 The ground current is held at tt only, where the specification sets it. The
 phase margin with the tail forced to each booster's cap is a margin of the
 project's own (at least 30 deg); it is the margin in the middle of a load
-step, while the booster holds the tail up.
+step, while the booster holds the tail up. The load-step figures hold from
+50 us after EN rises or the VIN ramp starts. Until then the booster can still
+be held, as after a short, and a load step dips as the baseline does, by up to
+430 mV. No sign-off bench steps the load in that window; the 50 us is from a
+run of the whole regulator outside the sign-off, with the step 20, 40 and 50 us
+after EN rises or the ramp starts.
 
 ## Untrimmed accuracy
 
